@@ -1,0 +1,53 @@
+lerhold testmode: input opened and shorted to common mode, then the REFP/REFN step
+
+.include cells/lerhold_core.spice
+.include cells/lerhold.spice
+
+* TE and TSEL change mid-hold, so the clock generator has to retime them
+.param tclk=100n trise={tedge/0.8}
+.param te_at={40.2*tclk} tsel_at={43.2*tclk}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vrefp refp_source 0 {refp}
+rrefp refp_source refp {rref}
+vrefn refn_source 0 {refn}
+rrefn refn_source refn {rref}
+
+vclk clk_source 0 pulse(0 {vdd} {tclk/2-trise/2} {trise} {trise} {tclk/2-trise} {tclk})
+rclk clk_source clk {rdig}
+vte te_source 0 pwl(0 0 {te_at} 0 {te_at+trise} {vdd})
+rte te_source te {rdig}
+vtsel tsel_source 0 pwl(0 0 {tsel_at} 0 {tsel_at+trise} {vdd})
+rtsel tsel_source tsel {rdig}
+
+* the tester leaves the inputs at common mode
+vinp inp_source 0 {vcm_in}
+rinp inp_source inp {rsrc}
+vinn inn_source 0 {vcm_in}
+rinn inn_source inn {rsrc}
+
+x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold
+cadcp outp 0 {cadc}
+cadcn outn 0 {cadc}
+
+.control
+let tclk = 100n
+let tstop = 46.5 * tclk
+save v(outp) v(outn) v(refp_source) v(refn_source)
+tran 1n $&tstop
+let outd = v(outp) - v(outn)
+let refd = v(refp_source) - v(refn_source)
+
+* end of the third hold with TSEL low, then of the third with TSEL high
+let shorted_at = 43.5 * tclk - 1n
+let stepped_at = 46.5 * tclk - 1n
+meas tran shorted find outd at=$&shorted_at
+meas tran stepped find outd at=$&stepped_at
+meas tran reference find refd at=$&stepped_at
+echo "shorted $&shorted" > testmode.txt
+echo "stepped $&stepped" >> testmode.txt
+echo "reference $&reference" >> testmode.txt
+.endc
+
+.end

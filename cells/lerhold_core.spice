@@ -1,0 +1,67 @@
+.subckt lerhold_core VDD VSS SP SN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
+
+* amplifier and common-mode feedback
+* xp drives the inverting input, so each flip-around loop is negative
+xota VDD VSS XN XP OUTP OUTN VBP VBPC VBNC VCMFB lerhold_ota
+xcmfb VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B lerhold_cmfb
+
+* sampling capacitors, top plate on the summing node
+xcsp1 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp2 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp3 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp4 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp5 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp6 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp7 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp8 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp9 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp10 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp11 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp12 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp13 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp14 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp15 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp16 XP SP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+xcsn1 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn2 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn3 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn4 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn5 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn6 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn7 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn8 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn9 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn10 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn11 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn12 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn13 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn14 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn15 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn16 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* summing nodes to vcmi, opened first
+* 180 ohm at 0.49 V and ss_cold, so track settles with tau near 1 ns behind rsrc and the input switch
+xp1ep XP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1en XN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output reset in track
+* 1.3 kohm worst case near 0.87 V at ss_cold, under 1 ns across the two output loads
+xrstn OUTP P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrstp OUTP P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* flip switches
+* theta = r*cs*beta*wu <= 0.3 at ss_cold needs r <= 180 ohm (cs 1.87 pF, beta 0.76, fu 184 MHz).
+* these give 168 ohm at 0.86 V, the worst point of 0.41-1.21 V, so theta peaks at 0.28.
+xflpn SP P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xflpp SP P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xflnn SN P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xflnp SN P2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=43.5 as=43.5 pd=300.58 ps=300.58
+
+* estimated wire loads
+cw_xp XP VSS 20f
+cw_xn XN VSS 20f
+cw_outp OUTP VSS 50f
+cw_outn OUTN VSS 50f
+
+.ends lerhold_core

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each case below was
+worked by hand from the kit's model parameters and the plan's own equations. Every fault that held
+changed the plan. The table keeps the failing case, its severity, the fix and the bench or row
+that now covers it. Items marked as not built yet stand on the pending list.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - At ss_hot the constant-gm bias raises every Vdsat to 0.21-0.27 V, so the output stacks need
+       0.42-0.54 V against 0.41 V at the ±0.4 V peaks and the OTA gain falls to about 40 dB.
+     - serious
+     - ss_hot is the output-swing corner. Stacked devices run at Vdsat ≤ 0.18 V there, and the OTA
+       keeps ≥ 60 dB at ±0.4 V per side at both slow corners.
+     - sfdr row at ss_hot, ota bench (gain_swing_db) at ss_hot and ss_cold
+   * - DR2
+     - With static phases the CMFB node and the summing islands have no DC path, so the operating
+       point of the noise and loop benches is undefined.
+     - serious
+     - 100 GΩ noiseless resistors give XP and XN a path to VCMI and the outputs a path to VCMFB
+       through a source equal to V(VCMO) − V(VBN). Both benches print nothing unless the output
+       common mode lies within 50 mV of VCMO.
+     - noise, pm_dm and pm_cm rows at every corner
+   * - DR3
+     - A regular-Vt PMOS pair with the island at 0.41 V in hold leaves the tail no headroom at
+       ss_cold.
+     - serious
+     - The input pair is pfet_01v8_lvt with L ≥ 0.35 µm, and 0.41 + 0.81 + 0.1 + 0.2 = 1.52 V of
+       the 1.62 V supply is used at ss_cold.
+     - every row at ss_cold, OTA operating point in the loop bench
+   * - DR4
+     - The test step was planned with the wrong sign, so a signed check reads 200 % and a magnitude
+       check misses swapped wiring.
+     - serious
+     - The step is +2(Ct/Cs)(REFP − REFN) = +0.20 V, and the error is taken on the signed step
+       against +0.25.
+     - test_step row, tests/test_measure.py
+   * - DR5
+     - A 10 µm × 10 µm MIM unit is 206 fF, which would double Cs and leave no settling margin at
+       ss_hot.
+     - serious
+     - Units of 7 µm × 7 µm (102 fF nominal).
+     - settling row at ss_hot, island capacitance of the noise bench
+   * - DR6
+     - The OTA noise factor was taken as 1.67, where a folded cascode with low-Vdsat loads has
+       about 5, and the flip-switch noise above the OTA bandwidth was missing.
+     - serious
+     - The OTA is budgeted by NF ≤ 2.5 at 125 °C, and the high-frequency switch term joins the
+       budget.
+     - noise row at 125 °C, ota bench (nf), model_noise row (not built yet)
+   * - DR7
+     - A start-up figure taken from VDD at 90 % goes negative during a slow ramp, a dead reference
+       voids the run, and a 100 µs ramp with the clock running is far too long.
+     - serious
+     - t_start = max(0, t_half − t_90). A reference that does not start prints 20 µs. The slow
+       ramp holds CLK low until t_90, and each run stops at t_90 + 12 µs.
+     - startup row, tests/test_measure.py, fault F2 (not built yet)
+   * - DR8
+     - The switched-capacitor CMFB keeps 0.8 of its start error per cycle, so a short bench
+       measures while the output common mode still moves.
+     - serious
+     - Every whole-circuit bench samples for 4 µs before it measures.
+     - sine, step and testmode benches
+   * - DR9
+     - A halved tail mirror as the planted circuit fault leaves 10 ns of settling margin, so no row
+       fails.
+     - serious
+     - The circuit fault is an 8-unit Cs on each side, which doubles the test step.
+     - fault F1 (not built yet)
+   * - DR10
+     - A 2.0 V limit between any two terminals cannot hold in a bootstrapped switch, and nothing
+       measured device voltages.
+     - serious
+     - |Vgs|, |Vgd| and |Vds| ≤ 1.98 V with the main switch's gate-to-bulk voltage excluded while
+       inverted. The protection device sits at VDD during the on phase.
+     - stress row at ff_cold
+   * - DR11
+     - The thesis's closed form for the hold noise assumes equal time constants on both capacitors,
+       and its scanned eq. 4.30 drops a square.
+     - lesser
+     - The model starts from the general eq. 4.24 and is tested against Table 3 at β = 1/2.
+     - model (not built yet)
+   * - DR12
+     - A 150 V/µs slew target needs about 0.96 mA in the OTA.
+     - lesser
+     - The slew target is 100 V/µs and the OTA current budget 0.9 mA.
+     - ota bench (sr_vus, idd_ma), settling row
+   * - DR13
+     - TE or TSEL changing inside a phase can cut a track phase short or inject the test step
+       mid-hold.
+     - lesser
+     - The clock generator retimes TE and TSEL to the start of track.
+     - clkgen bench, testmode bench (TE and TSEL change mid-hold)
+   * - DR14
+     - Regular-Vt switches at 0.81 V have about 30 mV of overdrive at ss_cold, and θ of the flip
+       switch peaks near 0.9 V.
+     - lesser
+     - Mid-rail switches are low-Vt transmission gates, and θ ≤ 0.3 holds over the whole output
+       range.
+     - flip-switch sizing in the design description, sine and settling rows
+   * - DR15
+     - XP wired to the OTA input named INP closes a positive loop.
+     - lesser
+     - OUTP − OUTN = A(INP − INN), so XP drives INN.
+     - pm_dm row, sine bench
+   * - DR16
+     - REFP at 1.3 V with VDD at 0 V forward-biases the test switches' wells.
+     - lesser
+     - Benches ramp REFP and REFN with VDD, and the references must not exceed VDD + 0.3 V.
+     - startup bench, datasheet (not built yet)
+
+Second review of the measurements
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR17
+     - A signed settling error passes a maximum-only row when the output is too slow (the error is
+       negative), and a dead test network (−100 %) passes the test-step row.
+     - serious
+     - settle_err_mv and ratio_err_pct are magnitudes. The model's noise_err_pct must be one too.
+     - tests/test_measure.py with errors of both signs, settling and test_step rows
+   * - DR18
+     - t_half taken against the current at t_90 + 12 µs lets a slowly starting or stuck reference
+       pass the start-up row.
+     - serious
+     - t_half is taken against half of the running current of a separate operating point at the
+       full supply, which must lie within 10-40 µA. A reference that never reaches it prints 20 µs.
+     - startup row, tests/test_measure.py
+   * - DR19
+     - A stress bench with a constant input never turns the input switch on with a voltage across
+       it, where the flip switch leaves the plate at the previous output.
+     - serious
+     - The stress bench also alternates full-scale samples with the plate left at the previous
+       output level.
+     - stress row at ff_cold
