@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each entry records a failure met while the first cut was designed, its cause and the fix. Figures
+come from schematic simulations with signoff sim at the corner named.
+
+Input switch and clock generator
+--------------------------------
+
+Bottom plate pulled below VSS
+   At turn-on the bottom plate of the bootstrap capacitor floated to −0.3 V, because the pass
+   device drew charge from the top plate before the input device tied the bottom plate to the
+   input. Node X followed and saw 2.27 V. The top-plate pull-up was made strong (W = 12 µm) and the
+   pass device weak (W = 1 µm).
+
+Discharge node above the rail
+   The protection node overshot VDD at turn-off and put 2.04 V across the discharge device. A
+   cascode with its gate at VDD was placed in the discharge path.
+
+Rail overshoot of local inverters
+   Inverters inside the bootstrapped switch, tried as a delay on the bottom-plate release,
+   overshoot the rails by 10-30 mV and made the stress figure worse. They were removed.
+
+Delay chain too slow, then too fast
+   A chain at L = 0.5 µm gave 2.6 ns from the CLK edge to P2 at tt, and one at L = 0.15 µm gave a
+   P1E lead of only 187 ps at ff_cold. L = 0.25 µm meets both.
+
+No low-Vt PMOS at 0.15 µm
+   pfet_01v8_lvt has no model below L = 0.35 µm, so every low-Vt transmission gate has its PMOS
+   half at 0.35 µm.
+
+Amplifier, common-mode feedback and bias
+----------------------------------------
+
+Folded cascode gain of 59 dB
+   A plain folded cascode gave 59 dB at mid-swing and 54 dB at ±0.4 V at tt, because the
+   conductance at the folding node (sink near triode plus the input pair) limits the output
+   resistance, and a longer L hardly helped. The NMOS cascodes were gain-boosted.
+
+Gain boost near the unity-gain frequency
+   The first boost loops crossed over near f_u and cut the phase margin to 35-46°. Two MIM units on
+   each boost output slow the loop to about 15 MHz, and the margin is back to 63°.
+
+Sinks in triode
+   A lower folding-node level (a wider common-source boost stage) pushed the sinks into triode.
+   The noise factor rose sharply and ss_cold failed. The change was reverted.
+
+Cascode bias kicked while slewing
+   VBNC moved by 0.6 V during slewing, through the gate-drain capacitance of the cascodes. VBNC and
+   VBPC are decoupled by MIM units.
+
+Start-up pull-up in a bad model bin
+   A 0.42/20 µm start-up pull-up fell in a kit model bin that fails BSIM parameter checking at ss.
+   It is drawn at L = 6 µm.
+
+Output common mode 10 mV low
+   The VBN replica sat 10 mV low, and this offset appears directly in the output common mode of the
+   switched-capacitor CMFB. The replica is sized 9 % up, which leaves 1.7 mV at tt.
+
+Testbenches
+-----------
+
+Plain 100 GΩ DC paths
+   In the noise and loop benches, XP sat at 0.27 V instead of VCMI at 27 °C through 1 TΩ, and at
+   125 °C through 100 GΩ it fell to 0.02 V with the outputs at the rail. Junction and off-switch
+   leakage is larger than the resistor current. Each 100 GΩ noiseless resistor is now driven by a
+   servo that settles below 1 Hz.
+
+Common-mode guard that did not guard
+   The loop bench read its common-mode offset from the operating-point plot after the AC runs had
+   replaced it, so the test failed quietly and phase margins were printed with the outputs 0.44 V
+   off VCMO. The offset is carried in a control variable.
+
+Missing factor in the loop probe
+   The capacitor-current replica of the differential probe first lacked the factor of 16 of the Cs
+   array and read 96° where a real loop break gave 84°. The break is now compared against the
+   probe on the same netlist.
+
+Flip switch first sized for a slower amplifier
+   The flip switch was first sized for f_u = 120 MHz and β = 0.82. The amplifier reaches 184 MHz at
+   ss_cold with β = 0.76, so the PMOS half grew from 100 µm to 150 µm to keep θ below 0.3.
+
+Control-language traps
+   In ngspice control blocks, < and > in a let line redirect output to a file, so comparisons use
+   lt and gt. A vector lives in one plot, so values carried across analyses go through set
+   variables. $name.txt reads a variable called name.txt, so file names use {$name}.
