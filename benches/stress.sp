@@ -41,7 +41,7 @@ foreach case 1 2
     alterparam high = 1.3
     reset
   end
-  save v(vdd) v(vss) v(inp) v(x1.p1s) v(x1.p1sb) v(x1.sp) v(x1.xbootp.g) v(x1.xbootp.top) v(x1.xbootp.bot) v(x1.xbootp.x) v(x1.xbootp.prot) v(x1.xbootp.mid)
+  save v(vdd) v(vss) v(inp) v(x1.p1s) v(x1.p1sb) v(x1.sp) v(x1.xbootp.g) v(x1.xbootp.top) v(x1.xbootp.bot) v(x1.xbootp.x) v(x1.xbootp.prot) v(x1.xbootp.mid) v(x1.xbootp.head) v(x1.xbootp.foot) v(x1.xbootp.ckl) v(x1.xbootp.ckbl)
   tran 0.1n 2.5u
   let vdd_node = v(vdd)
   let vss_node = v(vss)
@@ -55,7 +55,11 @@ foreach case 1 2
   let x = v(x1.xbootp.x)
   let prot = v(x1.xbootp.prot)
   let mid = v(x1.xbootp.mid)
-  wrdata stress_{$case}.txt vdd_node vss_node ck ckb in_node out g top bot x prot mid
+  let head = v(x1.xbootp.head)
+  let foot = v(x1.xbootp.foot)
+  let ckl = v(x1.xbootp.ckl)
+  let ckbl = v(x1.xbootp.ckbl)
+  wrdata stress_{$case}.txt vdd_node vss_node ck ckb in_node out g top bot x prot mid head foot ckl ckbl
 end
 .endc
 

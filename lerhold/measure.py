@@ -50,7 +50,7 @@ def read_waveform(path):
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
     if data.shape[1] < 2 or len(data) < 2 or not numpy.all(numpy.isfinite(data[:, :2])):
-        raise MeasureError(f"{path}: expected finite columns of time and current")
+        raise MeasureError(f"{path}: expected finite columns of time and value")
     return data[:, 0], data[:, 1]
 
 

@@ -4,23 +4,10 @@ import argparse
 import pathlib
 import sys
 
-import numpy
+from lerhold.measure import MeasureError, read_waveform
 
 HOLD_START = 100 * 100e-9
 WINDOW = (HOLD_START - 5e-9, HOLD_START + 52e-9)
-
-
-def read_trace(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SystemExit(f"trace: {path}: no trace file; run the sine bench first")
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SystemExit(f"trace: {path}: {error}") from None
-    if data.shape[1] < 2 or len(data) < 2:
-        raise SystemExit(f"trace: {path}: expected two columns of time and voltage")
-    return data[:, 0], data[:, 1]
 
 
 def main(argv=None):
@@ -28,7 +15,10 @@ def main(argv=None):
     parser.add_argument("trace")
     parser.add_argument("png")
     args = parser.parse_args(argv)
-    time, out = read_trace(args.trace)
+    try:
+        time, out = read_waveform(args.trace)
+    except MeasureError as error:
+        raise SystemExit(f"trace: {error}") from None
     keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
     if keep.sum() < 2:
         raise SystemExit(f"trace: {args.trace} does not cover the hold phase at {HOLD_START * 1e6:.1f} us")
