@@ -1,15 +1,14 @@
 .subckt lerhold_bias VDD VSS VBP VBPC VBNC VBN VCMO VCMI
 
 * constant-gm core, 20 uA at tt
-* pmos at the density of the ota's source fingers (8.75 uA per 5 um), so vbp drives them directly
-xpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.429 l=0.5 ad=3.314 as=3.314 pd=23.438 ps=23.438
-xpmirror nref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.429 l=0.5 ad=3.314 as=3.314 pd=23.438 ps=23.438
+xpdiode pcore pcore VDD VDD sky130_fd_pr__pfet_01v8 w=22.858 l=0.5 ad=6.629 as=6.629 pd=46.296 ps=46.296
+xpmirror nref pcore VDD VDD sky130_fd_pr__pfet_01v8 w=22.858 l=0.5 ad=6.629 as=6.629 pd=46.296 ps=46.296
 * k = 4, long l for a well-defined gm
 xnunit nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwide0 VBP nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwide1 VBP nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwide2 VBP nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwide3 VBP nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnwide0 pcore nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnwide1 pcore nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnwide2 pcore nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnwide3 pcore nref rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3.85 kohm sets 20 uA
 xrref rtop rbot VSS sky130_fd_pr__res_high_po_0p35 l=2.9
 * a short tail segment keeps rbot off the supply net, so the reference current can be probed across xrref
@@ -19,25 +18,42 @@ xrtail rbot VSS VSS sky130_fd_pr__res_high_po_0p35 l=1
 * the pull-up leaks under 1 uA once xstsense holds kick low
 xstpull kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstsense kick nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstinject VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstinject pcore kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ota current, flat with temperature
+* the core current doubles from -40 to 125 C, so the ota runs instead from two weak-inversion
+* low-vt vgs drops, less a third, across xrctat. that voltage falls with temperature about as fast
+* as the core current feeding the stack rises, which holds 21 uA at tt within 7 % from -40 to 125 C.
+xpvgs ngate pcore VDD VDD sky130_fd_pr__pfet_01v8 w=5.715 l=0.5 ad=1.657 as=1.657 pd=12.01 ps=12.01
+xnvgsc ngate ngate nvgs VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnvgsa nvgs nvgs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnctat VBP ngate nctat VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 21.9 kohm
+xrctat nctat VSS VSS sky130_fd_pr__res_high_po_0p35 l=21
+
+* vbp at the density of the ota's source fingers (9.2 uA per 10 um at tt), so it drives them directly
+* the low density keeps the ota's top sources at 0.13 V of vdsat at ss_hot
+xpvbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.858 l=0.5 ad=6.629 as=6.629 pd=46.296 ps=46.296
 
 * sink gate replica
-* one sink finger at 23.1 uA, sized 9 % up because the ota's sources run at less vds than this leg
-xpvbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.176 as=4.176 pd=29.38 ps=29.38
-xnvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 26.5 uA at tt, 11 % above the sinks' density because the sinks run at less vds than this leg
+xpvbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.5 ad=8.352 as=8.352 pd=58.18 ps=58.18
+xnvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 * nmos cascode gate
-* the ota now sets its nmos cascode gates itself, and this level stays for a plain cascode
-* 10 uA at the cascode's density over a triode device that leaves about 0.22 V for the sink
-xpvbnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.714 l=0.5 ad=1.657 as=1.657 pd=12.008 ps=12.008
-xncasdiode VBNC VBNC nstack VSS sky130_fd_pr__nfet_01v8 w=3.81 l=0.5 ad=1.105 as=1.105 pd=8.2 ps=8.2
-xncasbottom nstack VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 10.5 uA at the cascode's density over a triode device
+* the sink gets 0.19 V at tt, 0.14 V at ss_cold and 0.21 V at ss_hot, where the cascode needs the rest
+xpvbnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.43 l=0.5 ad=3.315 as=3.315 pd=23.44 ps=23.44
+xncasdiode VBNC VBNC nstack VSS sky130_fd_pr__nfet_01v8 w=5.35 l=0.5 ad=1.552 as=1.552 pd=11.28 ps=11.28
+xncasbottom nstack VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=3.52 l=4 ad=1.021 as=1.021 pd=7.62 ps=7.62
 
 * pmos cascode gate
-* 10 uA at the cascode's density under a triode device that leaves about 0.25 V for the source
-xnvbpc VBPC nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcasdiode VBPC VBPC pstack VDD sky130_fd_pr__pfet_01v8 w=13.605 l=0.5 ad=3.945 as=3.945 pd=27.79 ps=27.79
-xpcastop pstack VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 10.5 uA at the cascode's density under a triode device, taken from vbp so that it tracks the ota
+xpflat nflat VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.43 l=0.5 ad=3.315 as=3.315 pd=23.44 ps=23.44
+xnflat nflat nflat VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvbpc VBPC nflat VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcasdiode VBPC VBPC pstack VDD sky130_fd_pr__pfet_01v8 w=19.1 l=0.5 ad=5.539 as=5.539 pd=38.78 ps=38.78
+xpcastop pstack VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=4 ad=4.176 as=4.176 pd=29.38 ps=29.38
 
 * common-mode dividers, 106 kohm in all
 xrdiv0 VDD div1 VSS sky130_fd_pr__res_high_po_0p35 l=10
