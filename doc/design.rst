@@ -40,7 +40,7 @@ Blocks
      - bootstrapped NMOS switch with its body on the bootstrap capacitor's bottom plate
    * - lerhold_ota
      - VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VCMFB
-     - folded cascode, pfet_01v8_lvt pair, gain-boosted NMOS cascodes
+     - folded cascode with a pfet_01v8_lvt pair
    * - lerhold_cmfb
      - VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B
      - switched-capacitor CMFB, Cc = Cr = one MIM unit per side
@@ -75,81 +75,96 @@ constant of the hold phase is (1 + θ)/(β·ω_u), and the switch's own noise in
 sized for a bound on θ and not for its kT/C alone. The bound used is θ ≤ 0.3 at ss_cold over the
 whole output range, where the transmission gate is weakest.
 
-At ss_cold (1.62 V, −40 °C) the noise bench gives Cs = 1.873 pF and β = 0.761, and the loop bench
-gives the OTA's unity-gain frequency with its hold loads as 183.9 MHz (ω_u = 1.155·10⁹ rad/s). So
+At ss_cold (1.62 V, −40 °C) the noise bench (run with ``--at temp=-40``) gives Cs = 1.873 pF and
+β = 0.755, and the loop bench gives the OTA's unity-gain frequency with its hold loads as
+204.4 MHz (ω_u = 1.284·10⁹ rad/s). So
 
-    R ≤ 0.3 / (1.873 pF · 0.761 · 1.155·10⁹ rad/s) = 182 Ω.
+    R ≤ 0.3 / (1.873 pF · 0.755 · 1.284·10⁹ rad/s) = 165 Ω.
 
-Above about 0.85 V the NMOS half barely conducts, so the PMOS half sets the width. A DC sweep of the
-chosen gate at ss_cold (nfet_01v8_lvt 72/0.15 µm, pfet_01v8_lvt 150/0.35 µm) gives 15 Ω at 0.41 V,
-127 Ω at 0.81 V, a peak of 168 Ω at 0.86 V and 50 Ω at 1.21 V, so θ peaks at 0.277. A 140 µm PMOS
-half would give θ = 0.29. The gate loads P2B with about 0.8 pF, which the clock driver carries.
+Above about 0.85 V the NMOS half barely conducts, so the PMOS half sets the width. The flip bench
+sweeps the core's own switch over 0.41-1.21 V at ss_cold. With nfet_01v8_lvt 84/0.15 µm and
+pfet_01v8_lvt 170/0.35 µm its resistance peaks at 148.1 Ω near 0.87 V, so θ peaks at 0.27. The
+first cut had 72 µm and 150 µm, sized against an amplifier of 184 MHz. The final amplifier is
+faster, and with it those sizes gave 168.9 Ω and θ = 0.32. The gate loads P2B with about 0.9 pF,
+which the clock driver carries.
 
 The bootstrapped input switch is bounded by the tracking error ω·Ron·C ≤ 0.01 at the input
-frequency. Its body follows the input while it is on, so Ron is 69.5 Ω at ss_cold with a variation of
-2.6 % over 0.48-1.28 V (boot bench), and ω·Ron·C = 2π · 4.77 MHz · 69.5 Ω · 1.7 pF = 0.0035. The
+frequency. Its body follows the input while it is on, so Ron is 82.4 Ω at ss_cold with a variation of
+4.7 % over 0.48-1.28 V (boot bench), and ω·Ron·C = 2π · 4.77 MHz · 82.4 Ω · 1.7 pF = 0.0042. The
 body sits in its own p-well, which the layout must place in a deep n-well tied to VDD.
 
-The OTA is sized for its unity-gain frequency and its noise factor
-NF = γ(1 + gm_sink/gm_in + gm_top/gm_in). Each input device carries 232 µA at gm = 2.7 mS, so
-gm/(2π · 1.6 pF) = 270 MHz ideally and 213 MHz with drains and the source resistance (ota bench,
-tt). The sinks carry the pair's current plus the cascode branch (416 µA), and their gm sets most of
-the noise factor. The ota bench gives NF = 12.8 at 10 MHz at tt, far above the budget of 2.5. The
-sinks give about half of the noise, with γ near 2 close to the edge of saturation, and the boost
-amplifiers about a quarter.
+At ff_cold the supply is 1.98 V, which equals the device voltage limit, so a switch whose devices
+park at the rails has no margin for the few tens of millivolts by which clock edges overshoot. The
+switch therefore runs its parked levels and its own clocks between two inner rails, HEAD and FOOT,
+that a res_high_po divider (28 kΩ, 324 kΩ, 28 kΩ, about 5 µA) places 0.14 V inside VDD and VSS at
+1.98 V. HEAD recharges the bootstrap capacitor and is held by three MIM units and a PMOS clamp, FOOT
+by two units and a low-Vt clamp. Only the large gate-discharge currents go to VSS. The worst device
+voltage at ff_cold is then 1.963 V (stress bench).
+
+The OTA is sized for its unity-gain frequency, its output swing at ss_hot and its noise factor
+NF = γ(1 + gm_sink/gm_in + gm_top/gm_in). Each input device (pfet_01v8_lvt, 240/0.5 µm) carries
+245 µA at gm/ID = 11, which gives f_u of about 200 MHz into the hold load. At ss_hot each output
+stack has 1.62 − 1.21 = 0.41 V. The sinks (180/1 µm, 2 µA/µm) need 0.147 V and the NMOS cascodes
+0.112 V, and the top sources (129 µA, below the pair current) need 0.132 V with 0.113 V for the PMOS
+cascodes, so both stacks fit with about 0.15 V to spare. The gain is then about 61 dB at mid-swing
+and 52.5 dB at ±0.4 V per side at ss_hot (ota bench). A DC sweep of the open-loop transfer puts the
+static third harmonic of the hold loop at −81 dB at ss_hot and below −88 dB at the other corners, so
+gain-boosted cascodes are not used. The first cut had them, and their slow doublet spoiled settling
+at the slow corners.
+
+The noise factor read at 10 MHz is 7.2-8.3 over the corners (ota bench), far above the planned 2.5,
+because the sinks carry the pair's current plus the cascode branch. The noise row is still met
+(Noise, below).
 
 Noise
 -----
 
 The noise bench adds the sampled kT/C of the track island, 2kT/(β·Cs) with β and Cs taken from an
 AC run in track, to the hold-phase .noise of the core integrated from 1 kHz to 10 GHz. ngspice has no
-periodic noise analysis, so the figure is an estimate. At 125 °C:
+periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench, each corner at 125 °C):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - track (µV)
-     - hold (µV)
      - total (µV)
-     - β
    * - tt
-     - 99.2
-     - 185.3
-     - 210.1
-     - 0.684
-   * - ss (hot and cold share 125 °C)
-     - 90.6
-     - 182.1
-     - 203.5
-     - 0.714
+     - 215.3
+   * - ss_hot and ss_cold
+     - 207.4
    * - ff_cold
-     - 109.6
-     - 192.0
-     - 221.1
-     - 0.645
+     - 228.0
 
 The total meets the 250 µV row and misses the 180 µV stretch row. The hold part is mostly the OTA.
-β is lower than the planned 0.82, because the input pair (240/0.5 µm per side) adds about 0.38 pF
-per island, which raises the track term too.
+β is 0.68-0.76, lower than the planned 0.82, because the input pair adds about 0.38 pF per island,
+which raises the track term too.
 
 Settling
 --------
 
 The step bench stretches the measured hold to 250 ns and takes the error as
 |OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
-tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load).
+tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). Slewing 0.4 V per side at the
+slowest 59 V/µs takes about 7 ns, and the loop crosses over at 79-144 MHz, so the time constant is
+below 2 ns and more than 15 of them remain of the 45 ns.
 
 Bias and start-up
 -----------------
 
-The reference is a constant-gm cell on a 3849 Ω res_high_po resistor (nodes rtop and rbot) that
-runs at 20.05 µA at tt, 25.6 µA at ss_hot, 13.2 µA at ss_cold and 16.8 µA at ff_cold (startup
-bench, read as the voltage over the nominal resistor). A start-up leg turns off once the
-reference runs. The startup bench takes the running current from an operating point at the full
-supply, then ramps VDD (with REFP and REFN) from 0 V in 1 µs with CLK running and in 100 µs with CLK
-held low until t_90, and reports max(0, t_half − t_90). The reference is running before t_90 in both
-ramps at every corner.
+The reference is a constant-gm cell (K = 4) on a 3849 Ω res_high_po resistor between the nodes
+rtop and rbot. It runs at 20 µA at tt, 25.6 µA at ss_hot, 13.2 µA at ss_cold and 16.8 µA at ff_cold
+(startup bench, read as the voltage over the nominal resistor). A start-up leg injects current until
+the reference runs and then leaks below 1 µA. The constant-gm current doubles from −40 °C to 125 °C,
+which would cost the OTA its headroom at ss_hot, so the OTA's own current is derived separately. Two
+weak-inversion low-Vt Vgs drops, less a third, across a 21.9 kΩ resistor give a current that falls
+with temperature about as fast as the core current feeding them rises, and VBP is the diode of that
+current. The OTA draws 0.78, 0.75 and 0.69 mA at −40, 27 and 125 °C at tt. The cascode gates come
+from replica stacks at the cascodes' own current densities over long triode devices. VCMO and VCMI
+come from one 106 kΩ divider decoupled by four MIM units each.
+
+The startup bench takes the running current from an operating point at the full supply, then ramps
+VDD (with REFP and REFN) from 0 V in 1 µs with CLK running and in 100 µs with CLK held low until
+t_90, and reports max(0, t_half − t_90).
 
 Clock generator
 ---------------
@@ -197,6 +212,10 @@ Verification
      - whole circuit at ff_cold, a steady 1.35 V input, then full-scale samples of alternating sign
        (lerhold.stress)
      - vmax_v twice
+   * - flip
+     - core in hold with the outputs forced over 0.41-1.21 V, small-signal current through the flip
+       switch at 1 kHz
+     - flip_rmax_ohm (no row)
    * - boot, ota, bias, testnet
      - block checks with no rows
      - Ron, OTA gain, f_u, NF, slew, bias currents
@@ -209,4 +228,5 @@ CMFB held at the same operating point. On one netlist both probes agreed with a 
 (83.80° at 104.88 MHz and 93.04° at 33.33 MHz).
 
 The OTA, CMFB and bias netlists were first typed out by a sizing script that is not part of the
-project and then edited by hand.
+project and have since been edited by hand. lerhold_clkgen.spice is typed out by
+cells/lerhold_clkgen.py, and only the script is edited.

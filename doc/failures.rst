@@ -17,6 +17,16 @@ Discharge node above the rail
    The protection node overshot VDD at turn-off and put 2.04 V across the discharge device. A
    cascode with its gate at VDD was placed in the discharge path.
 
+Full supply across the input switch devices
+   At ff_cold the supply equals the 1.98 V device limit, and in the whole circuit the clock phases
+   overshoot the rail by up to 41 mV through the drivers' gate-drain capacitance. Node X of the
+   bootstrap was kicked to 2.045 V while the switch gate was at 0 V (stress bench). Inner rails
+   0.14 V inside the supply now carry the switch's parked levels and its own clocks. Diode-only
+   inner rails sat too far inside to turn the switch off, gate discharge into the soft rail slowed
+   turn-off sixfold, and a fast inner clock kicked X by 0.13 V. The working cell uses a resistor
+   divider with MIM units and clamps, discharges the gate to VSS, and drives X weakly. The figure is
+   now 1.963 V.
+
 Rail overshoot of local inverters
    Inverters inside the bootstrapped switch, tried as a delay on the bottom-plate release,
    overshoot the rails by 10-30 mV and made the stress figure worse. They were removed.
@@ -39,7 +49,28 @@ Folded cascode gain of 59 dB
 
 Gain boost near the unity-gain frequency
    The first boost loops crossed over near f_u and cut the phase margin to 35-46°. Two MIM units on
-   each boost output slow the loop to about 15 MHz, and the margin is back to 63°.
+   each boost output slowed the loop to about 15 MHz, and the margin was back to 63°.
+
+Slow doublet of the gain boost
+   With the boost slowed, the whole circuit settled to 4.87 mV at ss_cold and 1.12 mV at ss_hot
+   45 ns into hold, and SFDR fell to 59.45 dB at ss_cold (step and sine benches). The boost loads
+   charged their nodes at about 22 V/µs and took about 20 ns to recover after each step, and at
+   ss_cold the boost held the folding nodes at 0.12 V, so the sinks fell into triode and their
+   current followed the folding node. The boost was removed. Lower saturation voltages (denser
+   bias, wider sinks, less top current) keep 61 dB at mid-swing, and the static third harmonic
+   stays under −80 dB.
+
+Cascodes in triode at ss_hot
+   VBPC left 0.32 V across the top sources, so the PMOS cascodes had 0.09 V at 1.21 V out, and the
+   gain at ±0.4 V per side was 33-44 dB at ss_hot. The density of VBP was halved, the top current
+   lowered below the pair current, and the triode devices of the cascode bias widened by 1.6 times.
+   A 2.4 times wider split put the sinks into triode at tt and ss_cold and was dropped.
+
+Bias current rising with temperature
+   The constant-gm current doubles from −40 °C to 125 °C, so the OTA drew 1.24 mA at 125 °C and had
+   no headroom at ss_hot. A first flat current from regular-Vt devices in strong inversion still
+   rose 1.6 times over temperature, and at ss_cold its stacked Vgs lay above VBP. Low-Vt devices
+   in weak inversion over a resistor now hold the OTA current within 7 %.
 
 Sinks in triode
    A lower folding-node level (a wider common-source boost stage) pushed the sinks into triode.
@@ -77,8 +108,10 @@ Missing factor in the loop probe
    probe on the same netlist.
 
 Flip switch first sized for a slower amplifier
-   The flip switch was first sized for f_u = 120 MHz and β = 0.82. The amplifier reaches 184 MHz at
-   ss_cold with β = 0.76, so the PMOS half grew from 100 µm to 150 µm to keep θ below 0.3.
+   The flip switch was first sized for f_u = 120 MHz and β = 0.82. The amplifier reached 184 MHz at
+   ss_cold with β = 0.76, so the PMOS half grew from 100 µm to 150 µm. The final amplifier, without
+   gain boost, reaches 204-212 MHz there, and the switch's 168.9 Ω peak gave θ = 0.32 (flip and loop
+   benches at ss_cold). The switch grew again to 84 µm and 170 µm, for 148.1 Ω and θ = 0.27.
 
 Control-language traps
    In ngspice control blocks, < and > in a let line redirect output to a file, so comparisons use

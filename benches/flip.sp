@@ -1,0 +1,48 @@
+lerhold flip: flip-switch resistance of the core over the output range in hold
+
+.include cells/lerhold_core.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* static hold phases
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+
+* outputs forced, input plates at the same level with a small-signal drive on SP
+vforcep outp 0 0.81
+vforcen outn 0 0.81
+vdrivep sp outp dc 0 ac 1
+vdriven sn outn dc 0
+rislandp xp vcmi 100g noisy=0
+rislandn xn vcmi 100g noisy=0
+
+x1 vdd vss sp sn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
+xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+
+.control
+* the output range at 1.62 V, 0.41-1.21 V, in 10 mV steps; at 1 kHz Cs is 85 Mohm, so the drive
+* current is the switch's. Values go through set variables, because each ac run opens a new plot.
+set top = 0
+set worst = 0
+set level = 0.41
+repeat 81
+  alter vforcep dc = $level
+  ac lin 1 1k 1k
+  let resistance = real(1/(-i(vdrivep)))
+  if resistance gt $top
+    set top = "$&resistance"
+    set worst = $level
+  end
+  let next = $level + 0.01
+  set level = "$&next"
+end
+echo "flip: largest resistance at $worst V"
+echo "flip_rmax_ohm = $top"
+.endc
+
+.end
