@@ -220,6 +220,10 @@ Verification
      - block checks with no rows
      - Ron, OTA gain, f_u, NF, slew, bias currents
 
+The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
+circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
+corners, where VCMO is 0.81 V. The benches do not model that shift.
+
 The loop bench cannot break the loops at the outputs, because every path of both loops runs inside
 the core. The differential loop is broken in series with Cs, which is linear and two-terminal, so
 the series voltage is replaced by currents taken from SP and put into XP through a kit capacitor
