@@ -121,7 +121,7 @@ Noise
 
 The noise bench adds the sampled kT/C of the track island, 2kT/(β·Cs) with β and Cs taken from an
 AC run in track, to the hold-phase .noise of the core integrated from 1 kHz to 10 GHz. ngspice has no
-periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench, each corner at 125 °C):
+periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench in the ``.ci/run`` of commit 73c0003, each corner at 125 °C):
 
 .. list-table::
    :header-rows: 1
@@ -129,11 +129,11 @@ periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench, 
    * - corner
      - total (µV)
    * - tt
-     - 215.3
+     - 211.5
    * - ss_hot and ss_cold
-     - 207.4
+     - 203.7
    * - ff_cold
-     - 228.0
+     - 224.1
 
 The total meets the 250 µV row and misses the 180 µV stretch row. The hold part is mostly the OTA.
 β is 0.68-0.76, lower than the planned 0.82, because the input pair adds about 0.38 pF per island,
@@ -146,7 +146,8 @@ The step bench stretches the measured hold to 250 ns and takes the error as
 |OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
 tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). Slewing 0.4 V per side at the
 slowest 59 V/µs takes about 7 ns, and the loop crosses over at 79-144 MHz, so the time constant is
-below 2 ns and more than 15 of them remain of the 45 ns.
+below 2 ns and more than 15 of them remain of the 45 ns. The error is 0.004 mV at tt and at most
+0.028 mV (ss_hot) in the ``.ci/run`` of commit 73c0003.
 
 Bias and start-up
 -----------------
@@ -234,3 +235,14 @@ CMFB held at the same operating point. On one netlist both probes agreed with a 
 The OTA, CMFB and bias netlists were first typed out by a sizing script that is not part of the
 project and have since been edited by hand. lerhold_clkgen.spice is typed out by
 cells/lerhold_clkgen.py, and only the script is edited.
+
+Run times
+---------
+
+The whole of ``.ci/run`` on commit 73c0003, in a clean clone with an empty HOME on this 8-core
+machine, took 13 min 1 s of wall time and 90 min 33 s of CPU time, of which the sign-off spec check
+took 765 s. The longest single run is the startup bench, whose two supply ramps make 24.9 µs of
+clocked whole-circuit transient plus the 90 µs ramp with the clock held. Its CPU time at ff_cold,
+measured alone with ``time signoff sim signoff/lerhold.toml startup --corner ff_cold -j 1``, is
+5 min 37 s (user time, with about 1 s of signoff overhead). In the CI run each sine bench run took about 4 minutes of wall time.
+

@@ -109,7 +109,7 @@ Plan review
      - lesser
      - Mid-rail switches are low-Vt transmission gates, and θ ≤ 0.3 holds over the whole output
        range.
-     - flip-switch sizing in the design description, sine and settling rows
+     - flip bench at ss_cold, sine and settling rows
    * - DR15
      - XP wired to the OTA input named INP closes a positive loop.
      - lesser
@@ -150,6 +150,7 @@ Second review of the measurements
      - A stress bench with a constant input never turns the input switch on with a voltage across
        it, where the flip switch leaves the plate at the previous output.
      - serious
-     - The stress bench also alternates full-scale samples with the plate left at the previous
-       output level.
+     - The stress bench runs the whole circuit with its source resistance and, besides the steady
+       1.35 V input, alternates full-scale samples so that the flip switch leaves each plate at the
+       previous output.
      - stress row at ff_cold
