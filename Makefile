@@ -6,7 +6,7 @@ SINE_RUN := build/signoff/lerhold.sim.sine/spec/sine/tt
 .PHONY: typ corners mc testmode test pytest signoff
 
 typ:
-	$(SIGNOFF) sim signoff/lerhold.toml sine --corner tt
+	$(SIGNOFF) sim signoff/lerhold.toml sine --corner tt --samples 0
 	$(PYTHON) -m lerhold.trace $(SINE_RUN)/trace.txt build/typ/settling.png
 
 corners:

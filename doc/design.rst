@@ -244,5 +244,6 @@ machine, took 13 min 1 s of wall time and 90 min 33 s of CPU time, of which the 
 took 765 s. The longest single run is the startup bench, whose two supply ramps make 24.9 µs of
 clocked whole-circuit transient plus the 90 µs ramp with the clock held. Its CPU time at ff_cold,
 measured alone with ``time signoff sim signoff/lerhold.toml startup --corner ff_cold -j 1``, is
-5 min 37 s (user time, with about 1 s of signoff overhead). In the CI run each sine bench run took about 4 minutes of wall time.
+5 min 37 s of user time, about 1 s of it the sign-off command's own. In the CI run each sine bench
+run took about 4 minutes of wall time.
 
