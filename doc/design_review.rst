@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and each case below was
-worked by hand from the kit's model parameters and the plan's own equations. Every fault that held
-changed the plan. The table keeps the failing case, its severity, the fix and the bench or row
-that now covers it. Items marked as not built yet stand on the pending list.
+The plan was read against the specification before any circuit was designed, and each case of the
+first table was worked by hand from the kit's model parameters and the plan's own equations, with
+nothing simulated. Every fault that held changed the plan. The second table holds cases on the
+measurements that were found later in the same way and then checked with the benches and tests
+named. Each row keeps the failing case, its severity, the fix and the bench, row or test that now
+covers it. Items marked as not built yet stand on the pending list.
 
-Plan review
------------
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +123,8 @@ Plan review
      - Benches ramp REFP and REFN with VDD, and the references must not exceed VDD + 0.3 V.
      - startup bench, datasheet (not built yet)
 
-Second review of the measurements
----------------------------------
+Measurements
+------------
 
 .. list-table::
    :header-rows: 1
