@@ -37,14 +37,16 @@ let tclk = 100n
 let first = 41
 let count = 128
 let tstop = (first + count - 0.5) * tclk
-save v(outp) v(outn) v(vdd) i(vsupply)
+save v(outp) v(outn) v(x1.vcmo) v(vdd) i(vsupply)
 tran 1n $&tstop
 let outd = v(outp) - v(outn)
+let outc = (v(outp) + v(outn))/2 - v(x1.vcmo)
 
 * OUT read 1 ns before each rising edge, at the end of hold
 echo "# differential output at the end of each hold, V" > samples.txt
+let cm_worst = 0
 let k = first
-while k < first + count
+while k lt first + count
   let at = (k + 0.5) * tclk - 1n
   let vs = 1e30
   meas tran vs find outd at=$&at
@@ -53,8 +55,16 @@ while k < first + count
   else
     echo "$&vs" >> samples.txt
   end
+  meas tran cm find outc at=$&at
+  if abs(cm) gt cm_worst
+    let cm_worst = abs(cm)
+  end
   let k = k + 1
 end
+
+* output common mode against vcmo at the same instants
+let cm_err_mv = cm_worst * 1e3
+echo "cm_err_mv = $&cm_err_mv"
 
 let from = first * tclk
 let to = (first + count) * tclk

@@ -187,8 +187,9 @@ Verification
      - figures
    * - sine
      - whole circuit, 4 µs of sampling, then 128 samples of 4.765625 MHz at full scale read 1 ns
-       before each rising CLK edge, coherent FFT with no window (lerhold.spectrum)
-     - sfdr_db, power_mw
+       before each rising CLK edge, coherent FFT with no window (lerhold.spectrum); output common
+       mode against VCMO at the same instants
+     - sfdr_db, power_mw, cm_err_mv
    * - step
      - whole circuit, −0.8 V then +0.8 V differential, hold stretched to 250 ns (lerhold.measure)
      - settle_err_mv
