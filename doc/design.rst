@@ -121,7 +121,7 @@ Noise
 
 The noise bench adds the sampled kT/C of the track island, 2kT/(β·Cs) with β and Cs taken from an
 AC run in track, to the hold-phase .noise of the core integrated from 1 kHz to 10 GHz. ngspice has no
-periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench in the ``.ci/run`` of commit 73c0003, each corner at 125 °C):
+periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench in the ``.ci/run`` of commit ea7f8f9, each corner at 125 °C):
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The step bench stretches the measured hold to 250 ns and takes the error as
 tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). Slewing 0.4 V per side at the
 slowest 59 V/µs takes about 7 ns, and the loop crosses over at 79-144 MHz, so the time constant is
 below 2 ns and more than 15 of them remain of the 45 ns. The error is 0.004 mV at tt and at most
-0.028 mV (ss_hot) in the ``.ci/run`` of commit 73c0003.
+0.028 mV (ss_hot) in the ``.ci/run`` of commit ea7f8f9.
 
 Bias and start-up
 -----------------
@@ -240,9 +240,9 @@ cells/lerhold_clkgen.py, and only the script is edited.
 Run times
 ---------
 
-The whole of ``.ci/run`` on commit 73c0003, in a clean clone with an empty HOME on this 8-core
-machine, took 13 min 1 s of wall time and 90 min 33 s of CPU time, of which the sign-off spec check
-took 765 s. The longest single run is the startup bench, whose two supply ramps make 24.9 µs of
+The whole of ``.ci/run`` on commit ea7f8f9, in a clean clone with an empty HOME on this 8-core
+machine, took 13 min 32 s of wall time and 92 min 2 s of CPU time, of which the sign-off spec check
+took 799 s. The longest single run is the startup bench, whose two supply ramps make 24.9 µs of
 clocked whole-circuit transient plus the 90 µs ramp with the clock held. Its CPU time at ff_cold,
 measured alone with ``time signoff sim signoff/lerhold.toml startup --corner ff_cold -j 1``, is
 5 min 37 s of user time, about 1 s of it the sign-off command's own. In the CI run each sine bench

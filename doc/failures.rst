@@ -87,8 +87,9 @@ Start-up pull-up in a bad model bin
 Output common mode 10 mV low
    The VBN replica sat 10 mV low, and this offset appears directly in the output common mode of the
    switched-capacitor CMFB. The replica is sized 9 % up, which left 1.7 mV in the operating point at
-   tt. Clocked, in the sine bench at tt, the output common mode at the end of each hold sits 9.3 to
-   10.6 mV above VCMO; the project row output_cm holds it within 20 mV.
+   tt. Clocked, the output common mode sits above VCMO instead: ``signoff sim`` of the sine bench at
+   tt on the circuit of commit ea7f8f9 read 9.3 to 10.6 mV over the 128 hold ends, and the ``.ci/run``
+   of that commit read 10.6 mV at most. The project row output_cm holds it within 20 mV.
 
 Testbenches
 -----------

@@ -27,7 +27,7 @@ the hold phase through θ = R·C·β·ω_u, and not for kT/C alone.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone of commit 73c0003 (`signoff run
+Figures from one `bash .ci/run` in a clean clone of commit ea7f8f9 (`signoff run
 signoff/lerhold.toml`), simulated from the schematic with estimated wire loads. No layout is drawn
 yet. Worst is the worst corner, or the worst mismatch sample where the row asks for samples.
 
@@ -46,6 +46,7 @@ yet. Worst is the worst corner, or the worst mismatch sample where the row asks 
 | P1E lead before P1 (project row) | ≥ 200 ps | 408 ps | 282 ps | ff_cold |
 | P1 to P2 non-overlap (project row) | ≥ 300 ps | 601 ps | 418 ps | ff_cold |
 | largest device voltage in the input switch (project row) | ≤ 1.98 V | | 1.963 V | ff_cold |
+| output common mode against VCMO (project row) | ≤ 20 mV | 10.6 mV | | tt only |
 
 The noise row misses its 180 µV stretch target at every corner. The run ended SIGNOFF OPEN: the
 model row and the parts not built yet stand in `signoff/pending`.
