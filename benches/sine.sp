@@ -55,6 +55,8 @@ while k lt first + count
   else
     echo "$&vs" >> samples.txt
   end
+  * a failed measure leaves 1e30, which fails the row instead of keeping the last value
+  let cm = 1e30
   meas tran cm find outc at=$&at
   if abs(cm) gt cm_worst
     let cm_worst = abs(cm)

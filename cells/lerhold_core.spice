@@ -51,8 +51,8 @@ xrstn OUTP P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.
 xrstp OUTP P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * flip switches
-* theta = r*cs*beta*wu <= 0.3 at ss_cold needs r <= 180 ohm (cs 1.87 pF, beta 0.76, fu 184 MHz).
-* these give 168 ohm at 0.86 V, the worst point of 0.41-1.21 V, so theta peaks at 0.28.
+* theta = r*cs*beta*wu <= 0.3 at ss_cold needs r <= 165 ohm (cs 1.87 pF, beta 0.755, fu 204 MHz).
+* these give 148 ohm at 0.87 V, the worst point of 0.41-1.21 V (flip bench), so theta peaks at 0.27.
 xflpn SP P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xflpp SP P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=49.3 pd=340.58 ps=340.58
 xflnn SN P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58
