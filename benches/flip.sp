@@ -21,7 +21,7 @@ vdriven sn outn dc 0
 rislandp xp vcmi 100g noisy=0
 rislandn xn vcmi 100g noisy=0
 
-x1 vdd vss sp sn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
+x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
 xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
 
 .control

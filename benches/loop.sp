@@ -31,8 +31,8 @@ rp2t p2t_source p2t {rdig}
 vp2tb p2tb_source 0 {vdd}
 rp2tb p2tb_source p2tb {rdig}
 
-x1 vdd vss sp sn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
-xtest vdd vss xp xn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
+x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
+xtest vdd vss tp tn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
 xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}

@@ -44,8 +44,8 @@ izn xn 0 dc 0 ac 0
 btemp temp_kelvin 0 v = temper + 273.15
 rtemp temp_kelvin 0 1meg noisy=0
 
-x1 vdd vss sp sn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
-xtest vdd vss xp xn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
+x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
+xtest vdd vss tp tn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
 xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}

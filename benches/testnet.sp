@@ -32,7 +32,13 @@ csp sp 0 1.6p
 csn sn 0 1.6p
 .ic v(sp)={vdd/2+0.1} v(sn)={vdd/2-0.1}
 
-x1 vdd vss xp xn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
+* test capacitors of the core, two units a side
+xctp1 xp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctp2 xp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctn1 xn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctn2 xn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+x1 vdd vss tp tn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt lerhold_core VDD VSS SP SN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
+.subckt lerhold_core VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
 
 * amplifier and common-mode feedback
 * xp drives the inverting input, so each flip-around loop is negative
@@ -39,6 +39,12 @@ xcsn13 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn14 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn15 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn16 XN SN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* test capacitors, in the same array as cs so that fringe scales both alike
+xctp1 XP TP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctp2 XP TP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctn1 XN TN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctn2 XN TN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * summing nodes to vcmi, opened first
 * 180 ohm at 0.49 V and ss_cold, so track settles with tau near 1 ns behind rsrc and the input switch

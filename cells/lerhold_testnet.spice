@@ -1,10 +1,4 @@
-.subckt lerhold_testnet VDD VSS XP XN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
-
-* test capacitors, top plate on the summing node
-xctp1 XP TP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xctp2 XP TP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xctn1 XN TN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xctn2 XN TN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.subckt lerhold_testnet VDD VSS TP TN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
 
 * free plates at rest
 * r*ct is about 0.1 ns, so these only need to reach refp and refn well inside a phase
