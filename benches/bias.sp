@@ -14,8 +14,6 @@ set num_threads=1
 * xrref of lerhold_bias at tt
 setplot const
 let rnominal = 3849
-let iref_low = 10u
-let iref_high = 40u
 
 op
 let irun = (v(xbias.rtop) - v(xbias.rbot)) / const.rnominal
@@ -27,47 +25,20 @@ echo "iref_ua = $&iref_ua"
 echo "idd_ua = $&idd_ua"
 echo "vcmo_err_mv = $&vcmo_err_mv"
 echo "vcmi_err_mv = $&vcmi_err_mv"
-let alive = irun gt const.iref_low and irun lt const.iref_high
-set irun_value = "$&irun"
-set alive = "$&alive"
-if alive = 0
-  echo "bias: running current $&iref_ua uA lies outside 10 to 40 uA"
-end
+echo "irun $&irun" > startup_op.txt
 
-* supply from 0 V in 1 us
-alterparam v0 = 0
-alterparam ramp = 1u
-reset
-save v(xbias.rtop) v(xbias.rbot)
-tran 2n 12.9u
-let iref = (v(xbias.rtop) - v(xbias.rbot)) / const.rnominal
-let start = 20
-if $alive
-  let half = $irun_value / 2
-  let thalf = 1e30
-  meas tran thalf when iref=$&half rise=1
-  if thalf lt 1e29
-    let start = max(0, (thalf - 0.9u) * 1e6)
-  end
+* supply from 0 V in 1 us and in 100 us, each to t_90 + 12 us
+foreach rise 1u 100u
+  let tstop = 0.9 * $rise + 12u
+  let tstep = 2n + ($rise gt 1u) * 18n
+  alterparam v0 = 0
+  alterparam ramp = $rise
+  reset
+  save v(xbias.rtop) v(xbias.rbot)
+  tran $&tstep $&tstop
+  let iref = (v(xbias.rtop) - v(xbias.rbot)) / const.rnominal
+  wrdata startup_{$rise}.txt iref
 end
-echo "t_start_fast_us = $&start"
-
-* and in 100 us
-alterparam ramp = 100u
-reset
-save v(xbias.rtop) v(xbias.rbot)
-tran 20n 102u
-let iref = (v(xbias.rtop) - v(xbias.rbot)) / const.rnominal
-let start = 20
-if $alive
-  let half = $irun_value / 2
-  let thalf = 1e30
-  meas tran thalf when iref=$&half rise=1
-  if thalf lt 1e29
-    let start = max(0, (thalf - 90u) * 1e6)
-  end
-end
-echo "t_start_slow_us = $&start"
 .endc
 
 .end

@@ -111,6 +111,12 @@ echo "p2_delay_ns = $&p2_delay_ns"
 let retime_err_ps = width_err*1e12
 echo "retime_err_ps = $&retime_err_ps"
 echo "test_holds = $&tested_holds"
+
+* input switches stay open in every track phase that TE, retimed, has reached: 350n to 700n
+let p1s_test = 1e30
+meas tran p1s_test max v(P1S) from=320n to=740n
+let p1s_test_pct = p1s_test/vd*100
+echo "p1s_test_pct = $&p1s_test_pct"
 .endc
 
 .end

@@ -14,8 +14,8 @@ vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
 * outputs forced, input plates at the same level with a small-signal drive on SP
-vforcep outp 0 0.81
-vforcen outn 0 0.81
+vforcep outp 0 {vdd/2}
+vforcen outn 0 {vdd/2}
 vdrivep sp outp dc 0 ac 1
 vdriven sn outn dc 0
 rislandp xp vcmi 100g noisy=0
@@ -25,11 +25,13 @@ x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p
 xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
 
 .control
-* the output range at 1.62 V, 0.41-1.21 V, in 10 mV steps; at 1 kHz Cs is 85 Mohm, so the drive
+* the output range, vdd/2 +- 0.4 V, in 10 mV steps; at 1 kHz Cs is 85 Mohm, so the drive
 * current is the switch's. Values go through set variables, because each ac run opens a new plot.
+op
+let first = v(vdd)/2 - 0.4
 set top = 0
 set worst = 0
-set level = 0.41
+set level = "$&first"
 repeat 81
   alter vforcep dc = $level
   ac lin 1 1k 1k

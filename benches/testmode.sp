@@ -21,10 +21,12 @@ rte te_source te {rdig}
 vtsel tsel_source 0 pwl(0 0 {tsel_at} 0 {tsel_at+trise} {vdd})
 rtsel tsel_source tsel {rdig}
 
-* the tester leaves the inputs at common mode
-vinp inp_source 0 {vcm_in}
+* +0.2 V differential at the inputs, turned to -0.2 V in the first hold with TSEL high, so an
+* input switch that stays on in test mode moves the step by a sizeable part of 0.4 V
+.param flip_at={44.2*tclk}
+vinp inp_source 0 pwl(0 {vcm_in+0.1} {flip_at} {vcm_in+0.1} {flip_at+1n} {vcm_in-0.1})
 rinp inp_source inp {rsrc}
-vinn inn_source 0 {vcm_in}
+vinn inn_source 0 pwl(0 {vcm_in-0.1} {flip_at} {vcm_in-0.1} {flip_at+1n} {vcm_in+0.1})
 rinn inn_source inn {rsrc}
 
 x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold

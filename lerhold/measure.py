@@ -69,21 +69,24 @@ def ratio_error_pct(shorted, stepped, reference):
 
 def start_time_us(time, current, running, t90):
     """max(0, t_half - t_90) in us, where t_half is the first time the reference current reaches
-    half of the running current; 20 us where it never does within the window or the running
-    current lies outside the design range."""
+    half of the running current and stays there to the end of the window; 20 us where it never
+    does, where it falls back below half, or where the running current lies outside the design
+    range."""
     if not DESIGN_CURRENT / 2 <= running <= DESIGN_CURRENT * 2:
         return NOT_STARTED_US
+    window = time <= t90 + WINDOW_US * 1e-6
+    time, current = time[window], current[window]
     reached = numpy.nonzero(current >= running / 2)[0]
     if len(reached) == 0:
         return NOT_STARTED_US
     index = reached[0]
+    if numpy.any(current[index:] < running / 2):
+        return NOT_STARTED_US
     if index == 0:
         crossing = time[0]
     else:
         t0, t1, i0, i1 = time[index - 1], time[index], current[index - 1], current[index]
         crossing = t0 + (running / 2 - i0) * (t1 - t0) / (i1 - i0)
-    if crossing > t90 + WINDOW_US * 1e-6:
-        return NOT_STARTED_US
     return max(0.0, (crossing - t90) * 1e6)
 
 

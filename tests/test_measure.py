@@ -70,6 +70,27 @@ def test_reference_stuck_low_fails_the_design_range():
     assert measure.start_time_us(time, current, 6e-6, t90) == measure.NOT_STARTED_US
 
 
+def test_reference_that_collapses_after_starting():
+    # reaches 11 uA at 0.5 us and falls to zero by 2 us; the first crossing alone would read 0 us
+    t90 = 0.9e-6
+    time, current = ramp_of(lambda t: numpy.interp(t, [0, 0.5e-6, 2e-6, 1], [0, 11e-6, 0, 0]), t90)
+    assert measure.start_time_us(time, current, 20e-6, t90) == measure.NOT_STARTED_US
+
+
+def test_reference_that_dips_late_in_the_window():
+    t90 = 0.9e-6
+    time, current = ramp_of(lambda t: rising(t, t90 + 1e-6, 0.1e-6, 20e-6)
+                            - rising(t, t90 + 11e-6, 0.05e-6, 12e-6), t90)
+    assert measure.start_time_us(time, current, 20e-6, t90) == measure.NOT_STARTED_US
+
+
+def test_dip_after_the_window_is_not_counted():
+    t90 = 0.9e-6
+    time, current = ramp_of(lambda t: rising(t, t90 + 1e-6, 0.1e-6, 20e-6)
+                            - rising(t, t90 + 12.5e-6, 0.05e-6, 12e-6), t90, stop_after=13e-6)
+    assert measure.start_time_us(time, current, 20e-6, t90) == pytest.approx(1.0, abs=0.01)
+
+
 def test_dead_reference():
     t90 = 0.9e-6
     time, current = ramp_of(lambda t: numpy.zeros_like(t), t90)
