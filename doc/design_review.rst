@@ -156,3 +156,69 @@ Measurements
        1.35 V input, alternates full-scale samples so that the flip switch leaves each plate at the
        previous output.
      - stress row at ff_cold
+
+First circuit
+-------------
+
+The landed netlists, testbenches and measurement scripts were read against the specification, and
+each case was worked by hand. The serious cases were then shown or repaired with the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR20
+     - Ct+ and Ct− were separate MIM units in the test network, which stays a schematic, while Cs+
+       and Cs− are drawn and extracted. The fringe of a top-plate contact over the bottom plate is
+       1.7-2.6 fF a unit in the kit's extraction rules, about 2 % of a unit, so it adds to Cs and
+       not to Ct and the test step comes out about 2 % low before mismatch.
+     - serious
+     - Ct+ and Ct− are two units each of the core's capacitor array, beside Cs, with every
+       top-plate contact inside capm. The core gains the ports TP and TN, and lerhold_testnet
+       keeps only its switches.
+     - test_step row on the extracted core under mismatch, testnet bench
+   * - DR21
+     - The start-up figure took the first crossing of half the running current, so a reference
+       that reaches 11 µA at 0.5 µs and collapses to zero by 2 µs read 0 µs.
+     - serious
+     - The current must stay at or above half the running value from the crossing to the end of
+       the window, else the figure is 20 µs.
+     - startup and bias_startup rows, tests/test_measure.py (collapse and late dip cases)
+   * - DR22
+     - Nothing showed that the input switches open in test mode. With TEN dropped from the P1S
+       gate, the testmode bench with its inputs at common mode still read 0.17 %.
+     - serious
+     - The testmode bench drives +0.2 V differential and turns it to −0.2 V in the first stepped
+       hold. The clkgen bench prints the largest P1S level over the track phases that TE, retimed,
+       has reached, held by the project row p1s_test (at most 10 % of VDD). With TEN dropped, the
+       row reads 102.1 % and the testmode ratio error 57.2 % (``signoff sim`` of both benches at
+       tt on a patched copy), against 0.10 % and 0.12 % on the circuit.
+     - p1s_test and test_step rows
+   * - DR23
+     - The OTA bench prints its noise factor on a basis that excludes γ, while the budget's
+       NF ≤ 2.5 includes it, so a model that feeds one into the other reads 16-37 % high.
+     - lesser
+     - The model takes the OTA's input-referred density, or a noise factor on one basis that the
+       design description states.
+     - model_noise row (model not built yet)
+   * - DR24
+     - Capacitance-only extraction cannot see the metal resistance of the flip path, and θ ≤ 0.3
+       has 17 Ω of margin at ss_cold. The flip bench swept 0.41-1.21 V at every corner, where tt
+       and ff_cold run 0.5-1.3 V and 0.59-1.39 V.
+     - lesser
+     - The flip path's metal resistance is estimated from the drawn widths and lengths and kept
+       under 10 Ω, and the flip bench sweeps VDD/2 ± 0.4 V at each corner.
+     - flip bench, layout budget table in the design description
+   * - DR25
+     - The worst test-step error of 0.18 % was read as a sign that capacitor mismatch was not
+       exercised, from an expected 0.4 % a unit.
+     - none
+     - The kit's MIM mismatch is 0.47 % µm / 7 µm, about 0.07 % a unit, and four samples of the
+       testnet bench (``signoff sim signoff/lerhold.toml testnet --corner tt --samples 4``) moved
+       Ct between 204.48 and 204.55 fF. No change.
+     - testnet bench with samples
