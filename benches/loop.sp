@@ -3,6 +3,8 @@ lerhold loop: differential and common-mode loop gain of the core in hold
 .include cells/lerhold_core.spice
 .include cells/lerhold_testnet.spice
 .include cells/lerhold_bias.spice
+* the common-mode probe holds a schematic replica of the cmfb
+.include cells/lerhold_cmfb.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -64,10 +64,4 @@ xflpp SP P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=
 xflnn SN P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xflnp SN P2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
-* estimated wire loads
-cw_xp XP VSS 20f
-cw_xn XN VSS 20f
-cw_outp OUTP VSS 50f
-cw_outn OUTN VSS 50f
-
 .ends lerhold_core
