@@ -1,5 +1,8 @@
 lerhold bias: reference current, common-mode levels and start-up from a supply ramp
 
+* the ota is drawn inside the core, so its schematic comes in here
+.include cells/lerhold_ota.spice
+
 .param v0={vdd} ramp=1u
 
 vsupply vdd 0 pwl(0 {v0} {ramp} {vdd})

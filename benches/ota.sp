@@ -1,5 +1,8 @@
 lerhold ota: open-loop gain, bandwidth, slew, noise factor and current with 1.6 pF per output
 
+* the ota is drawn inside the core, so its schematic comes in here
+.include cells/lerhold_ota.spice
+
 .param cload=1.6p beta=0.82 trise={tedge/0.8}
 
 vota vdd_ota 0 {vdd}

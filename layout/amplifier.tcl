@@ -279,7 +279,7 @@ proc amp::drop {x y1 y2} {
 
 proc amp::pair_block {xc} {
     set stripes {tail tail}
-    for {set k 2} {$k <= 96} {incr k} {
+    for {set k 2} {$k <= 48} {incr k} {
         if {$k % 2} {
             lappend stripes tail
         } else {
@@ -288,18 +288,18 @@ proc amp::pair_block {xc} {
     }
     lappend stripes tail tail
     set gates {tail}
-    for {set i 1} {$i <= 96} {incr i} {
+    for {set i 1} {$i <= 48} {incr i} {
         set drain [lindex $stripes [expr {$i % 2 ? $i + 1 : $i}]]
         lappend gates [expr {$drain eq "foldp" ? "XP" : "XN"}]
     }
     lappend gates tail
 
-    set x0 [expr {$xc - [row_width 0.5 98] / 2.0}]
-    set row [mos_row $x0 -8.1 pmoslvt 0.5 5 $stripes $gates {XP 0 XN -1}]
+    set x0 [expr {$xc - [row_width 0.5 50] / 2.0}]
+    set row [mos_row $x0 -13.1 pmoslvt 0.5 10 $stripes $gates {XP 0 XN -1}]
     set x1 [dict get $row x1]
 
-    rect nwell [expr {$x0 - 1.03}] -9.25 [expr {$x1 + 1.03}] -2.05
-    ring n [expr {$x0 - 0.85}] -9.07 [expr {$x1 + 0.85}] -2.23
+    rect nwell [expr {$x0 - 1.03}] -14.25 [expr {$x1 + 1.03}] -2.05
+    ring n [expr {$x0 - 0.85}] -14.07 [expr {$x1 + 0.85}] -2.23
     bus $row tail -7.85 -6.6 [expr {$x0 - 0.95}] [expr {$x1 + 0.95}]
     ring_taps [expr {$x0 - 0.765}] [expr {$x1 + 0.765}] -7.85 -6.6
     bus $row foldn -6.2 -4.95
@@ -373,10 +373,10 @@ proc amp::pmos_block {xc width} {
     bus [dict get $rows right] tail -17.9 -15.7
     bus [dict get $rows top] topp -17.9 -15.7
     bus [dict get $rows top] topn -14.4 -12.2
-    bus [dict get $rows cascp] topp -27.45 -25.55
-    bus [dict get $rows cascn] topn -27.45 -25.55
-    bus [dict get $rows cascp] OUTP -24.95 -23.05
-    bus [dict get $rows cascn] OUTN -24.95 -23.05
+    bus [dict get $rows cascp] topp -24.95 -23.05
+    bus [dict get $rows cascn] topn -24.95 -23.05
+    bus [dict get $rows cascp] OUTP -27.45 -25.55
+    bus [dict get $rows cascn] OUTN -27.45 -25.55
     return $rows
 }
 
@@ -413,10 +413,10 @@ proc amp::nmos_block {xc} {
     set ring_x1 [expr {2 * $xc - $ring_x0}]
     ring p $ring_x0 -41.57 $ring_x1 -29
 
-    bus [dict get $rows cascp] foldp -34.7 -32.8
-    bus [dict get $rows cascn] foldn -34.7 -32.8
-    bus [dict get $rows cascp] OUTP -32.2 -30.3
-    bus [dict get $rows cascn] OUTN -32.2 -30.3
+    bus [dict get $rows cascp] foldp -32.2 -30.3
+    bus [dict get $rows cascn] foldn -32.2 -30.3
+    bus [dict get $rows cascp] OUTP -34.7 -32.8
+    bus [dict get $rows cascn] OUTN -34.7 -32.8
     bus [dict get $rows sink] VSS -40.7 -39.45 7.5 [expr {$ring_x1 + 0.1}]
     ring_taps [expr {$ring_x0 + 0.085}] [expr {$ring_x1 - 0.085}] -40.7 -39.45
     bus [dict get $rows sink] foldp -39.05 -37.8
@@ -500,14 +500,20 @@ proc amp::draw {x0 ytop} {
     variable transform
     set transform [list 1 $x0 1 $ytop]
     set width 124.6
-    set height 55.0
+    set height 60.0
     set xc [expr {$width / 2.0}]
 
+    # the blocks below the pair keep their own coordinates and are shifted
+    # down by dy to clear the 10 um pair row
+    set dy -5.0
+
     pair_block $xc
-    set pmos [pmos_block $xc $width]
-    set nmos [nmos_block $xc]
-    within -1 $xc 1 0 cmfb_half
-    within 1 $xc 1 0 cmfb_half
+    within 1 0 1 $dy {
+        set pmos [pmos_block $xc $width]
+        set nmos [nmos_block $xc]
+        within -1 $xc 1 0 cmfb_half
+        within 1 $xc 1 0 cmfb_half
+    }
 
     # stubs on the top edge
     set pins [dict create \
@@ -530,86 +536,91 @@ proc amp::draw {x0 ytop} {
     # XN gates are contacted under the pair row and reached on metal3. Two
     # bars side by side above the row coupled XP to XN by 10 fF.
     set x [dict get $pins XN]
-    riser $x -8.605 -2.255
-    via1 [expr {$x - 0.13}] -8.55 [expr {$x + 0.13}] -8.29
-    via2 [expr {$x - 0.14}] -8.56 [expr {$x + 0.14}] -8.28
+    riser $x -13.605 -2.255
+    via1 [expr {$x - 0.13}] -13.55 [expr {$x + 0.13}] -13.29
+    via2 [expr {$x - 0.14}] -13.56 [expr {$x + 0.14}] -13.28
 
-    # supplies
-    rect m3 7.5 -41.0 10.5 -2.255
-    via2 7.7 -40.6 10.3 -39.55
-    rect m3 [expr {$width - 12.1}] -54.8 [expr {$width - 9.1}] -2.255
-    via2 [expr {$width - 11.9}] -21.3 [expr {$width - 9.3}] -19.3
-    rect m1 [expr {$xc - 39.4}] -54.8 [expr {$width - 9.3}] -54.36
-    via1 [expr {$width - 11.9}] -54.71 [expr {$width - 9.3}] -54.45
-    via2 [expr {$width - 11.85}] -54.72 [expr {$width - 9.35}] -54.44
+    within 1 0 1 $dy {
+        set top [expr {-2.255 - $dy}]
 
-    # outputs
-    foreach sign {-1 1} {
-        set x [expr {$xc + $sign * 3.5}]
-        riser $x -42.3 -2.255
-        drop $x -24.95 -23.05
-        drop $x -32.2 -30.3
-    }
+        # supplies
+        rect m3 7.5 -41.0 10.5 $top
+        via2 7.7 -40.6 10.3 -39.55
+        rect m3 [expr {$width - 12.1}] -54.8 [expr {$width - 9.1}] $top
+        via2 [expr {$width - 11.9}] -21.3 [expr {$width - 9.3}] -19.3
+        rect m1 [expr {$xc - 39.4}] -54.8 [expr {$width - 9.3}] -54.36
+        via1 [expr {$width - 11.9}] -54.71 [expr {$width - 9.3}] -54.45
+        via2 [expr {$width - 11.85}] -54.72 [expr {$width - 9.35}] -54.44
 
-    # folding nodes, pair to cascodes and sinks
-    foreach sign {-1 1} pair_bus {{-4.55 -3.3} {-6.2 -4.95}} sink_bus {{-39.05 -37.8} {-37.4 -36.15}} {
-        foreach offset {5.5 9.5} {
-            set x [expr {$xc + $sign * $offset}]
-            riser $x [lindex $sink_bus 0] [lindex $pair_bus 1]
-            drop $x {*}$pair_bus
-            drop $x -34.7 -32.8
-            drop $x {*}$sink_bus
-        }
-    }
-
-    # top sources to cascodes
-    foreach sign {-1 1} top_bus {{-17.9 -15.7} {-14.4 -12.2}} {
-        foreach offset {7.5 11.5} {
-            set x [expr {$xc + $sign * $offset}]
-            riser $x -27.45 [lindex $top_bus 1]
-            drop $x {*}$top_bus
+        # outputs
+        foreach sign {-1 1} {
+            set x [expr {$xc + $sign * 3.5}]
+            riser $x -42.3 $top
             drop $x -27.45 -25.55
+            drop $x -34.7 -32.8
         }
-    }
 
-    # tail, pair sources to the tail device
-    foreach offset {-28 -20 20 28} {
-        set x [expr {$xc + $offset}]
-        riser $x -17.9 -6.6
-        drop $x -17.9 -15.7
-        drop $x -7.85 -6.6
-    }
+        # folding nodes, pair to cascodes and sinks
+        foreach sign {-1 1} pair_bus {{-4.55 -3.3} {-6.2 -4.95}} sink_bus {{-39.05 -37.8} {-37.4 -36.15}} {
+            set pair_bus [list [expr {[lindex $pair_bus 0] - $dy}] [expr {[lindex $pair_bus 1] - $dy}]]
+            foreach offset {5.5 9.5} {
+                set x [expr {$xc + $sign * $offset}]
+                riser $x [lindex $sink_bus 0] [lindex $pair_bus 1]
+                drop $x {*}$pair_bus
+                drop $x -32.2 -30.3
+                drop $x {*}$sink_bus
+            }
+        }
 
-    # sink gates to the sense capacitors
-    via1 [expr {$xc - 0.13}] -35.76 [expr {$xc + 0.13}] -35.5
-    via2 [expr {$xc - 0.14}] -35.77 [expr {$xc + 0.14}] -35.49
-    riser $xc -44.0 -35.49
+        # top sources to cascodes
+        foreach sign {-1 1} top_bus {{-17.9 -15.7} {-14.4 -12.2}} {
+            foreach offset {7.5 11.5} {
+                set x [expr {$xc + $sign * $offset}]
+                riser $x -24.95 [lindex $top_bus 1]
+                drop $x {*}$top_bus
+                drop $x -24.95 -23.05
+            }
+        }
 
-    # bias gates, fed from the right-hand columns
-    foreach {net row bar column} [list \
-            VBP [dict get $pmos right] VBP [expr {$width - 7.4}] \
-            VBPC [dict get $pmos cascn] VBPC [expr {$width - 5.8}] \
-            VBNC [dict get $nmos cascn] VBNC [expr {$width - 4.2}]] {
-        lassign [dict get $row bars $bar] bx1 by1 bx2 by2
-        set y [expr {($by1 + $by2) / 2.0}]
-        via1 [expr {$bx2 - 0.5}] [expr {$y - 0.13}] [expr {$bx2 - 0.24}] [expr {$y + 0.13}]
-        rect m2 [expr {$bx2 - 0.53}] [expr {$y - 0.16}] [expr {$column + 0.3}] [expr {$y + 0.16}]
-        riser $column [expr {$y - 0.3}] -2.255
-        via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
-    }
+        # tail, pair sources to the tail device
+        foreach offset {-18 -15 15 18} {
+            set x [expr {$xc + $offset}]
+            riser $x -17.9 [expr {-6.6 - $dy}]
+            drop $x -17.9 -15.7
+            drop $x [expr {-7.85 - $dy}] [expr {-6.6 - $dy}]
+        }
 
-    # clocks along the top and bottom of the feedback block, references in its middle
-    foreach {net y} {P2 -42.3 P1 -43.1 P1B -53.05 P2B -53.85} {
-        set column [dict get $pins $net]
-        rect m2 [expr {$column - 0.3}] [expr {$y - 0.25}] [expr {$xc + 38.6}] [expr {$y + 0.25}]
-        riser $column [expr {$y - 0.3}] -2.255
-        via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
-    }
-    foreach {net y} {VCMO -49.4 VBN -50.3} {
-        set column [dict get $pins $net]
-        rect m2 [expr {$xc - 38.6}] [expr {$y - 0.25}] [expr {$column + 0.3}] [expr {$y + 0.25}]
-        riser $column [expr {$y - 0.3}] -2.255
-        via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
+        # sink gates to the sense capacitors
+        via1 [expr {$xc - 0.13}] -35.76 [expr {$xc + 0.13}] -35.5
+        via2 [expr {$xc - 0.14}] -35.77 [expr {$xc + 0.14}] -35.49
+        riser $xc -44.0 -35.49
+
+        # bias gates, fed from the right-hand columns
+        foreach {net row bar column} [list \
+                VBP [dict get $pmos right] VBP [expr {$width - 7.4}] \
+                VBPC [dict get $pmos cascn] VBPC [expr {$width - 5.8}] \
+                VBNC [dict get $nmos cascn] VBNC [expr {$width - 4.2}]] {
+            lassign [dict get $row bars $bar] bx1 by1 bx2 by2
+            set y [expr {($by1 + $by2) / 2.0}]
+            via1 [expr {$bx2 - 0.5}] [expr {$y - 0.13}] [expr {$bx2 - 0.24}] [expr {$y + 0.13}]
+            rect m2 [expr {$bx2 - 0.53}] [expr {$y - 0.16}] [expr {$column + 0.3}] [expr {$y + 0.16}]
+            riser $column [expr {$y - 0.3}] $top
+            via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
+        }
+
+        # clocks along the top and bottom of the feedback block, references in its middle
+        foreach {net y} {P2 -42.3 P1 -43.1 P1B -53.05 P2B -53.85} {
+            set column [dict get $pins $net]
+            rect m2 [expr {$column - 0.3}] [expr {$y - 0.25}] [expr {$xc + 38.6}] [expr {$y + 0.25}]
+            riser $column [expr {$y - 0.3}] $top
+            via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
+        }
+        foreach {net y} {VCMO -49.4 VBN -50.3} {
+            set column [dict get $pins $net]
+            rect m2 [expr {$xc - 38.6}] [expr {$y - 0.25}] [expr {$column + 0.3}] [expr {$y + 0.25}]
+            riser $column [expr {$y - 0.3}] $top
+            via2 [expr {$column - 0.25}] [expr {$y - 0.2}] [expr {$column + 0.25}] [expr {$y + 0.2}]
+        }
     }
 
     set absolute [dict create]
