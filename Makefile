@@ -49,6 +49,30 @@ $(NETLIST): $(LAYOUT) lerhold/netlist.py $(VENV)/installed
 core: $(LAYOUT) $(VENV)/installed
 	$(SIGNOFF) run signoff/core.toml
 
+CROSSINGS := ss_cold ff_hot_lowv ss_lowrc_hot ss_lowrc_cold ff_highrc_cold
+CROSSING_RUNS := $(foreach bench,boot ota bias testnet loop flip clkgen,$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log)) \
+	$(foreach corner,ff_hot_lowv ss_lowrc_hot,build/crossings/noise.$(corner).log) \
+	$(foreach corner,ss_cold ss_lowrc_cold ff_highrc_cold,build/crossings/noise_cold.$(corner).log)
+.PHONY: $(CROSSING_RUNS)
+
+# crossings of the ranges that the locked corners leave out, outside CI;
+# make -j2 -k crossings keeps two single-threaded runs going and goes on past a failed run
+crossings: $(CROSSING_RUNS)
+
+# the noise row sets 125 C itself, so the cold runs are read only for Cs and beta of the flip switch's theta
+build/crossings/noise_cold.%.log: CROSSING_AT := --at temp=-40
+
+$(CROSSING_RUNS): build/crossings/%.log: $(NETLIST) $(VENV)/installed
+	@mkdir -p build/crossings
+	@command="$(strip $(SIGNOFF) sim signoff/crossings/lerhold.toml $(patsubst %_cold,%,$(word 1,$(subst ., ,$*))) --corner $(word 2,$(subst ., ,$*)) $(CROSSING_AT) -j 1 --out build/crossings/$*)"; \
+	echo "$$command" > $@; \
+	start=$$(date +%s); \
+	$$command >> $@ 2>&1; \
+	status=$$?; \
+	echo "exit $$status, wall $$(( $$(date +%s) - start )) s" >> $@; \
+	cat $@; \
+	exit $$status
+
 test: pytest signoff
 
 pytest: $(VENV)/installed
