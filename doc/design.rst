@@ -4,9 +4,11 @@ Design description
 lerhold is a fully differential flip-around track-and-hold for the shared 10-bit, 10 MS/s readout
 ADC of a CMOS image sensor, built from the 1.8 V devices of SKY130. Each input is sampled on
 Cs = 16 MIM units through a bootstrapped switch. In hold the same capacitor is flipped around a
-folded-cascode OTA, so the gain is one and the feedback factor is high. All figures in this
-document are schematic simulations, made with ``signoff sim signoff/lerhold.toml BENCH --corner C``
-unless another run is named.
+folded-cascode OTA, so the gain is one and the feedback factor is high. The core (OTA, CMFB,
+capacitor array and its switches) is drawn and every bench that holds it simulates its extraction.
+The other blocks are schematics with junction areas. Each figure below names its run and its
+source. A run named ``signoff sim ... --corner C`` was made with
+``signoff sim signoff/lerhold.toml BENCH --corner C``.
 
 Operation
 ---------
@@ -51,11 +53,11 @@ Blocks
      - VDD VSS CLK TE TSEL P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB
      - static CMOS non-overlap generator with the early phase and the TE/TSEL flip-flops
    * - lerhold_testnet
-     - VDD VSS XP XN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
-     - Ct+ and Ct− of two MIM units each, reference and common-mode switches
+     - VDD VSS TP TN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
+     - reference switches of the test plates TP and TN, common-mode switches of SP and SN
    * - lerhold_core
-     - VDD VSS SP SN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
-     - OTA, CMFB, Cs+ and Cs−, P1E, flip and reset switches, estimated wire loads cw_*
+     - VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
+     - OTA, CMFB, Cs± of 16 MIM units and Ct± of two in one array, P1E, flip and reset switches
    * - lerhold
      - VDD VSS INP INN OUTP OUTN CLK TE TSEL REFP REFN
      - top level
@@ -82,11 +84,17 @@ At ss_cold (1.62 V, −40 °C) the noise bench (run with ``--at temp=-40``) give
     R ≤ 0.3 / (1.873 pF · 0.755 · 1.284·10⁹ rad/s) = 165 Ω.
 
 Above about 0.85 V the NMOS half barely conducts, so the PMOS half sets the width. The flip bench
-sweeps the core's own switch over 0.41-1.21 V at ss_cold. With nfet_01v8_lvt 84/0.15 µm and
-pfet_01v8_lvt 170/0.35 µm its resistance peaks at 148.1 Ω near 0.87 V, so θ peaks at 0.27. The
-first cut had 72 µm and 150 µm, sized against an amplifier of 184 MHz. The final amplifier is
-faster, and with it those sizes gave 168.9 Ω and θ = 0.32. The gate loads P2B with about 0.9 pF,
-which the clock driver carries.
+sweeps the core's own switch over VDD/2 ± 0.4 V at each corner, 0.41-1.21 V at ss_cold. With
+nfet_01v8_lvt 84/0.15 µm and pfet_01v8_lvt 170/0.35 µm its resistance peaks at 148.1 Ω near 0.87 V,
+so θ peaks at 0.27. The first cut had 72 µm and 150 µm, sized against an amplifier of 184 MHz. The
+final amplifier is faster, and with it those sizes gave 168.9 Ω and θ = 0.32. The gate loads P2B
+with about 0.9 pF, which the clock driver carries.
+
+On the drawn core at ss_cold the noise bench (``--at temp=-40``) reads Cs = 1.829 pF and
+β = 0.724, the loop bench 195.9 MHz, and the flip bench still 148.1 Ω, because capacitance-only
+extraction leaves the switch's channel as it is. The metal of the longest path from a unit's
+bottom plate to the switch is 6.9 Ω by hand from the drawn widths and lengths (Layout, below), so
+R = 155.0 Ω and θ = 155.0 Ω · 1.829 pF · 0.724 · 2π · 195.9 MHz = 0.25.
 
 The bootstrapped input switch is bounded by the tracking error ω·Ron·C ≤ 0.01 at the input
 frequency. Its body follows the input while it is on, so Ron is 82.4 Ω at ss_cold with a variation of
@@ -165,7 +173,16 @@ come from one 106 kΩ divider decoupled by four MIM units each.
 
 The startup bench takes the running current from an operating point at the full supply, then ramps
 VDD (with REFP and REFN) from 0 V in 1 µs with CLK running and in 100 µs with CLK held low until
-t_90, and reports max(0, t_half − t_90).
+t_90, and reports max(0, t_half − t_90). t_half is the first time the reference current reaches
+half of the running current and stays there to the end of the window (t_90 + 12 µs). A current
+that never gets there, or falls back below half, reads 20 µs. The bias bench applies the same
+measure to the bias block alone, which is short enough for a planted fault to rerun at every
+corner (row bias_startup).
+
+With the start-up leg disconnected (fault F2), the reference stays off at tt, ss_cold and ff_cold
+for both ramps and reads 20 µs. At ss_hot leakage starts it, 4.3 µs after t_90 on the fast ramp
+and before t_90 on the slow one, which meets the row, so the fault is caught at the other three
+corners (``signoff sim`` of the bias bench on a patched copy, schematic).
 
 Clock generator
 ---------------
@@ -174,6 +191,187 @@ Each side of the cross-coupled NAND pair waits until every phase of the other fa
 included, has opened, so the non-overlap holds whatever the load. Five inverters at L = 0.25 µm
 on each side set the P1E lead and the non-overlap. P1E falls on the buffered CLK edge directly and
 leads P1 by two gate delays plus the chain. The cell is typed out by cells/lerhold_clkgen.py.
+
+Layout
+------
+
+The core is drawn as one flat cell, lerhold_core, by layout/lerhold_core.tcl in batch Magic on the
+PDK's device generators. ``make layout`` draws it into build/layout, and ``make core`` signs it off
+with signoff/core.toml (DRC in Magic's full rules and the PDK's KLayout deck, LVS, capacitance
+extraction, and the differential phase margin on the extracted netlist at the four corners). The
+cell is 29088 µm², about 178 µm wide.
+
+.. image:: core.png
+   :width: 450
+
+The capacitor array with its switches (layout/array.tcl) sits above, the amplifier with the CMFB
+(layout/amplifier.tcl) below, and a channel between them carries one metal3 track for each net
+that both halves use: P1, P1B, P2, P2B, VDD, OUTP, OUTN, VSS, XP and XN, with VSS between the
+outputs and the summing nodes. Nets that only one half uses end on metal2 at the channel edge,
+where their ports are labelled. P1EB, which no device of the core uses, is a lone port pad.
+
+The array holds 2 × 18 active units inside a ring of dummy units, 80 units in all:
+
+::
+
+   DDDDDDDDDDDDDDDDDDDD
+   DNNNNNNNNTSPPPPPPPPD       P Cs+   N Cs-   S Ct+   T Ct-   D dummy
+   DPPPPPPPPSTNNNNNNNND
+   DDDDDDDDDDDDDDDDDDDD
+
+Cs+, Cs−, Ct+ and Ct− share one centroid, and Ct sits at the centre. Each summing node runs on
+one metal4 track between the rows, and the two tracks swap at the centre line. Every top-plate
+contact is a small pad inside capm, so the fringe of a contact scales Ct and Cs alike. Dummy
+units and dummy transistors have every terminal on VSS or VDD and are dropped by LVS. The flip,
+P1E and reset switches sit below the array's plate buses. In the amplifier the input pair (24
+fingers of 10 µm a side), the sinks and the top sources are interdigitated in ABBA units with a
+dummy at each row end, and the P and N halves are mirrored about the centre line. The pair has its
+own n-well tied to the tail.
+
+Extracted wiring against the layout budgets, from the ``signoff run signoff/core.toml`` of the
+drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wiring
+     - budget
+     - largest parts
+   * - XP, XN
+     - 67.5 fF, 67.9 fF
+     - 50 fF each, matched within 5 fF
+     - VSS 17.2 fF, the pair's tail well 15.5 fF, fold node 8.1 fF, each other 7.8 fF
+   * - OUTP, OUTN
+     - 136.2 fF, 133.2 fF
+     - 100 fF each
+     - own input plate 36.5 fF (the flip switch's stripes), top source 16.2 fF, VSS 12.5 fF
+   * - SP, SN to the flip switches
+     - 6.9 Ω of metal at most, by hand
+     - 10 Ω
+     - plate strap on metal2 3.7 Ω, via2 to the plate 0.9 Ω, buses on metal3 1.0 Ω
+
+Both capacitance budgets are missed and stand on the pending list. The rows that they protect
+still hold on the extracted core. The noise row reads 219.1 µV at ff_cold against 220.9 µV before
+the input pair was redrawn and 224.1 µV on the schematic, because the larger output load narrows
+the noise bandwidth about as much as the lower β raises the track term. Settling at ss_hot reads
+0.02 mV and the phase margins stay above 78° (``signoff sim``, extracted core).
+
+The resistance estimate takes the worst unit, in the lower row at the far column, with metal1 and
+metal2 at 0.125 Ω/sq, metal3 at 0.047 Ω/sq and 3.41 Ω a via2 cut: 4 cuts to the plate
+(0.85 Ω), 29.7 squares of metal2 strap (3.71 Ω), 36 cuts onto the bus (0.10 Ω), 17.2 squares of
+metal3 bus (0.81 Ω), the crossover at the centre (0.95 Ω), 4.6 squares of bus to the switch
+(0.22 Ω) and 171 cuts into it (0.02 Ω), 6.7 Ω to the NMOS half and 6.9 Ω to the PMOS half. The
+best unit sees about 3.2 Ω, and the 16 units of a side are in parallel.
+
+Magic writes each finger as its own transistor, which made the whole-circuit benches five times
+slower than on the schematic. The benches of signoff/lerhold.toml therefore simulate
+build/layout/lerhold_core.sim.spice, which ``make netlist`` writes from Magic's extraction with
+lerhold.netlist: the fingers of each device become one instance with nf fingers and summed
+areas and perimeters, dummies are dropped, and every capacitor is kept. The configuration names it
+as the core's ``extracted`` netlist, and each run's cells file marks it as extracted by the project.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges that the locked corners leave out, with ``make -j2 -k crossings`` on commit 2f936f0. The
+configuration signoff/crossings/lerhold.toml includes signoff/lerhold.toml and adds the
+crossings, each with the locked bench conditions. Each run is
+``signoff sim signoff/crossings/lerhold.toml BENCH --corner CROSSING -j 1``, and its log is kept
+in build/crossings/BENCH.CROSSING.log. The loop, noise, flip and clkgen benches hold the extracted
+core, and the other benches are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - res and cap
+   * - ss_cold (a locked corner)
+     - ss
+     - 1.62 V
+     - −40 °C
+     - high
+   * - ff_hot_lowv
+     - ff
+     - 1.62 V
+     - 125 °C
+     - low
+   * - ss_lowrc_hot
+     - ss
+     - 1.62 V
+     - 125 °C
+     - low
+   * - ss_lowrc_cold
+     - ss
+     - 1.62 V
+     - −40 °C
+     - low
+   * - ff_highrc_cold
+     - ff
+     - 1.98 V
+     - −40 °C
+     - high
+
+Figures are given in the order of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 24 24
+
+   * - bench
+     - figures
+     - row or budget
+     - result
+   * - boot
+     - Ron 82.4, 126.7, 128.5, 85.7, 42.1 Ω; variation 4.7, 12.4, 5.8, 5.9, 3.1 %
+     - budget: Ron ≤ 150 Ω, variation ≤ 20 %
+     - met at every crossing
+   * - ota
+     - gain at ±0.4 V 58.2, 47.9, 45.7, 58.3, 59.5 dB; f_u 213, 174, 202, 259, 217 MHz;
+       supply 0.63, 0.77, 0.90, 0.81, 0.65 mA
+     - budget: gain ≥ 60 dB at ±0.4 V, f_u ≥ 100 MHz, supply ≤ 0.9 mA
+     - f_u met. Gain at ±0.4 V missed at every crossing, by most at ff_hot_lowv and
+       ss_lowrc_hot (the locked worst is 52.5 dB at ss_hot). Supply 0.6 µA over at ss_lowrc_hot.
+   * - bias
+     - running current 13.3, 32.0, 35.7, 16.4, 13.9 µA; supply 108, 174, 202, 149, 117 µA;
+       start-up 0 µs for both ramps
+     - row bias_startup ≤ 10 µs; running current 10-40 µA; budget: supply ≤ 0.15 mA
+     - row met at every crossing; supply budget missed at ff_hot_lowv and ss_lowrc_hot
+   * - testnet
+     - Ct 234.1, 177.2, 177.2, 177.2, 234.1 fF; SP spread after 5 ns 0.47 mV at the cold ss
+       crossings, at most 0.0013 mV elsewhere
+     - no row
+     - works at every crossing
+   * - loop
+     - pm_dm 79.2, 83.0, 82.0, 78.7, 82.5°; pm_cm 100.2, 102.5, 103.1, 102.6, 99.4°
+     - rows pm_dm and pm_cm ≥ 55°
+     - met at every crossing
+   * - flip
+     - 148.1, 48.3, 74.6, 148.1, 27.5 Ω, so θ = 0.24, 0.04, 0.07, 0.21, 0.04 with that
+       crossing's Cs, β and f_u
+     - θ ≤ 0.3
+     - met at every crossing
+   * - clkgen
+     - p1e_lead 577, 402, 586, 577, 273 ps; gap 1050, 713, 967, 1049, 452 ps; P1S in test mode
+       at most 0.12 % of VDD; P2 after CLK 2.77, 2.21, 2.79, 2.77, 1.49 ns
+     - rows p1e_lead ≥ 200 ps, gap ≥ 300 ps, p1s_test ≤ 10 %; budget: P2 within 3 ns
+     - met at every crossing
+   * - noise
+     - 220.1 µV at ff_hot_lowv and 220.9 µV at ss_lowrc_hot, both at 125 °C
+     - row noise ≤ 250 µV
+     - met; the 180 µV stretch target is missed, as at every locked corner
+
+No row is missed at a crossing. The OTA's gain at full swing falls at the hot crossings with low
+resistors because its current, a Vgs difference over a res_high_po resistor, rises to 0.9 mA
+there and the larger saturation voltages take the 0.41 V of headroom in each stack. The bias
+supply current follows the constant-gm current, which goes as 1/R². Neither feeds a binding row
+directly. The sine bench on the extracted core reads SFDR 74.51 dB at ff_hot_lowv and 72.74 dB at
+ss_lowrc_hot against the 60 dB row (``signoff sim signoff/crossings/lerhold.toml sine --corner C
+--samples 0 -j 1``, run once), so the case stays a listed figure and not a row.
 
 Verification
 ------------
@@ -194,8 +392,9 @@ Verification
      - whole circuit, −0.8 V then +0.8 V differential, hold stretched to 250 ns (lerhold.measure)
      - settle_err_mv
    * - testmode
-     - whole circuit, 4 µs of sampling, TE high mid-hold with TSEL low for three cycles, then TSEL
-       high mid-hold for three (lerhold.measure)
+     - whole circuit, 4 µs of sampling at +0.2 V differential, TE high mid-hold with TSEL low for
+       three cycles, then TSEL high mid-hold for three with the input turned to −0.2 V
+       (lerhold.measure)
      - ratio_err_pct
    * - startup
      - whole circuit, running current from an operating point, then fast and slow supply ramps
@@ -208,19 +407,24 @@ Verification
      - the same, with the differential loop broken at Cs and the common-mode loop at VCMFB
      - pm_dm_deg, pm_cm_deg
    * - clkgen
-     - whole circuit as the load, TE and TSEL toggled mid-track and mid-hold
-     - p1e_lead_ps, gap_ps
+     - whole circuit as the load, TE and TSEL toggled mid-track and mid-hold; P1S read over the
+       track phases that TE, retimed, has reached
+     - p1e_lead_ps, gap_ps, p1s_test_pct
    * - stress
      - whole circuit at ff_cold, a steady 1.35 V input, then full-scale samples of alternating sign
        (lerhold.stress)
      - vmax_v twice
    * - flip
-     - core in hold with the outputs forced over 0.41-1.21 V, small-signal current through the flip
-       switch at 1 kHz
+     - core in hold with the outputs forced over VDD/2 ± 0.4 V, small-signal current through the
+       flip switch at 1 kHz
      - flip_rmax_ohm (no row)
-   * - boot, ota, bias, testnet
+   * - bias
+     - bias block alone with the OTA's gates as load, running current from an operating point,
+       then fast and slow supply ramps (lerhold.measure)
+     - t_start_us twice (row bias_startup)
+   * - boot, ota, testnet
      - block checks with no rows
-     - Ron, OTA gain, f_u, NF, slew, bias currents
+     - Ron, OTA gain, f_u, NF, slew, Ct
 
 The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
 circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
@@ -240,11 +444,10 @@ cells/lerhold_clkgen.py, and only the script is edited.
 Run times
 ---------
 
-The whole of ``.ci/run`` on commit ea7f8f9, in a clean clone with an empty HOME on this 8-core
-machine, took 13 min 32 s of wall time and 92 min 2 s of CPU time, of which the sign-off spec check
-took 799 s. The longest single run is the startup bench, whose two supply ramps make 24.9 µs of
-clocked whole-circuit transient plus the 90 µs ramp with the clock held. Its CPU time at ff_cold,
-measured alone with ``time signoff sim signoff/lerhold.toml startup --corner ff_cold -j 1``, is
-5 min 37 s of user time, about 1 s of it the sign-off command's own. In the CI run each sine bench
-run took about 4 minutes of wall time.
-
+The whole of ``.ci/run`` on commit 2f936f0, in a clean clone with an empty HOME on this 8-core
+machine, took 44 min 48 s of wall time against an aim of 30 min. signoff/core.toml took under a
+minute (DRC, LVS, extraction, the loop row at four corners and fault F3), and the spec check of
+signoff/lerhold.toml took 2454 s, with faults F2 and F4 another 170 s. Two sine runs of the
+crossings shared the machine for the last 38 minutes. The longest single bench run on the
+extracted core is a sine run, about 10 min of CPU time at tt against about 4 min on the schematic
+(``signoff sim`` at tt, merged-finger netlist of the first drawn core).

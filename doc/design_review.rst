@@ -197,7 +197,7 @@ each case was worked by hand. The serious cases were then shown or repaired with
        hold. The clkgen bench prints the largest P1S level over the track phases that TE, retimed,
        has reached, held by the project row p1s_test (at most 10 % of VDD). With TEN dropped, the
        row reads 102.1 % and the testmode ratio error 57.2 % (``signoff sim`` of both benches at
-       tt on a patched copy), against 0.10 % and 0.12 % on the circuit.
+       tt on a patched copy of the schematic), against 0.10 % and 0.12 % unpatched.
      - p1s_test and test_step rows
    * - DR23
      - The OTA bench prints its noise factor on a basis that excludes γ, while the budget's

@@ -120,3 +120,79 @@ Control-language traps
    In ngspice control blocks, < and > in a let line redirect output to a file, so comparisons use
    lt and gt. A vector lives in one plot, so values carried across analyses go through set
    variables. $name.txt reads a variable called name.txt, so file names use {$name}.
+
+Layout of the core
+------------------
+
+Figures in this part come from ``signoff run`` of signoff/core.toml or of a test cell of one
+section, with Magic's capacitance-only extraction.
+
+Generator needs a box
+   ``magic::gencell`` stopped with "Box tool must be present" in a new cell. The scripts run
+   ``box 0 0 0 0`` after loading the cell.
+
+Old geometry read back
+   ``load`` reads a saved .mag of the same name and paints over it, so shapes from the previous
+   run came back, and with the array's generated cells reloaded the script stopped on a name
+   clash. ``make layout`` empties build/layout before it draws.
+
+Paint inside a namespace
+   Inside the amplifier's namespace ``paint`` resolved to a procedure of the same name, and
+   ``::paint`` fails in this Magic with an empty message. The scripts call ``magic::paint``.
+
+Via enclosures
+   Vias drawn with the kit's procedures on the generator's narrow stripes failed via.5a, via2.4a,
+   met2.5 and met3.4 in one deck or the other. Each via now gets a small patch of both metals
+   around it, and a via2 on a 0.3 µm finger at 0.48 µm pitch sits inside the finger and relies on
+   the directional enclosure, because a widened finger left 0.08 µm to its neighbour (m2.2).
+
+MIM spacing
+   A capm gap of 2.0 µm between rows with its contact extension left 1.0 µm between plates, and
+   met3 drawn 1.0 µm from a capm failed capm.11 (1.34 µm). The rows now leave 2.2 µm, and other
+   met3 stays 1.34 µm from capm and 1.2 µm from another unit's bottom plate.
+
+Finger width of the input pair
+   LVS first reported the pair at W = 480 µm against 240 µm, because the fingers were drawn at
+   10 µm while ``w`` is the total over ``nf``. The first cut then used 5 µm fingers.
+
+Floating dummy plates
+   LVS found 44 floating top plates, because the metal4 short of each dummy unit stopped at the
+   capm edge, short of its contact. The tab now runs to the contact, and every dummy unit and
+   transistor has all its terminals on VSS or VDD, where LVS drops it.
+
+Top-plate contact counted as wiring
+   Magic counts metal4 over a MIM plate as metal4 to metal3 overlap, so a full-area top-plate
+   contact added about 4.5 fF a unit between the plates, outside the device and not shared by Ct.
+   The top contact is a 0.59 × 0.5 µm pad at the channel edge of each unit.
+
+Summing nodes over budget
+   With Cs+ and Cs− in alternating columns, metal5 bridges carried each summing node over the
+   other's track and XP read 48 fF inside the array. Crossed halves (Cs− then Cs+ in the upper row,
+   the mirror in the lower, Ct at the centre) keep one track a node, and the array's share fell to
+   34 fF. In the amplifier each 5 µm pair finger added 0.73 fF to its gate, mostly to the tail
+   well, so the 48 fingers a side set a floor near 35 fF. Fingers of 10 µm brought the section to
+   28 fF. The whole core reads 67.5 fF against the 50 fF budget, which stays on the pending list.
+
+Outputs over budget
+   Full metal1 source and drain stripes added about 30 fF on each output in the cascode rows, and
+   full-width metal2 bars over the flip switches covered the other net's stripes. The stripes now
+   stay on li with metal only at the bus landings, and the switch bars are drawn stripe by stripe.
+   The flip switch's own stripes still give 36.5 fF from each output to its input plate, and the
+   core reads 136 fF against the 100 fF budget.
+
+Input plates coupled
+   Straps of the lower row ran under plates of the upper row of the other side and coupled SP to
+   SN by 76 fF. Routing them through the column gaps was worse (81 fF). Narrower straps under
+   those plates (0.8 µm) brought it to 56 fF.
+
+Extracted core too slow to simulate
+   Magic writes every finger as a transistor, so the extracted core holds 591 devices against the
+   schematic's 35 and 50 dummies. On the first drawn core the sine bench at tt took 19 min 53 s with
+   it against about 4 min on the schematic. lerhold.netlist merges the fingers of each device into
+   one instance with nf fingers and drops the dummies, keeping every capacitor, and the same run
+   took 10 min 0 s with SFDR 91.03 dB against 90.79 dB unmerged.
+
+Benches lost their amplifier
+   Once the core was drawn, the OTA and the CMFB were no longer cells of the configuration, so the
+   ota and bias benches and the loop bench's replica CMFB stopped with "unknown subckt". Each now
+   includes the schematic it needs beside the extracted core.
