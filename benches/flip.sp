@@ -20,6 +20,11 @@ vdrivep sp outp dc 0 ac 1
 vdriven sn outn dc 0
 rislandp xp vcmi 100g noisy=0
 rislandn xn vcmi 100g noisy=0
+* islands to ac ground for the load measure only
+visland_meterp xp islandp_ground 0
+cislandp islandp_ground 0 1e-18
+visland_metern xn islandn_ground 0
+cislandn islandn_ground 0 1e-18
 
 x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
 xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
@@ -29,6 +34,8 @@ xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
 * current is the switch's. Values go through set variables, because each ac run opens a new plot.
 op
 let first = v(vdd)/2 - 0.4
+let middle = v(vdd)/2
+set middle = "$&middle"
 set top = 0
 set worst = 0
 set level = "$&first"
@@ -45,6 +52,28 @@ repeat 81
 end
 echo "flip: largest resistance at $worst V"
 echo "flip_rmax_ohm = $top"
+
+* resistance at vcmo, the hold's operating point
+alter vforcep dc = $middle
+ac lin 1 1k 1k
+let resistance = real(1/(-i(vdrivep)))
+set rmid = "$&resistance"
+echo "flip_rmid_ohm = $rmid"
+
+* capacitance on each output with SP moving with it, outputs driven differentially. the islands
+* are held at ac ground, so that the OTA passes no current, which counts Cs whole; cadc is
+* the bench's own and is left out
+alter @vdrivep[acmag] = 0
+alter @vforcep[acmag] = 0.5
+alter @vforcen[acmag] = 0.5
+alter @vforcen[acphase] = 180
+alter cislandp = 1
+alter cislandn = 1
+ac lin 1 1meg 1meg
+let output_load = imag(-i(vforcep))/(2*pi*1meg*0.5)*1e12
+let island_load = imag(i(visland_meterp))/(2*pi*1meg*0.5)*1e12
+echo "output_load_pf = $&output_load"
+echo "island_load_pf = $&island_load"
 .endc
 
 .end

@@ -120,6 +120,10 @@ else
     echo "vn_track_uv = $&track_uv"
     echo "vn_hold_uv = $&hold_uv"
     echo "vn_in_uv = $&total_uv"
+    let island_pf = island*1e12
+    let cs_pf = sampling*1e12
+    echo "island_pf = $&island_pf"
+    echo "cs_pf = $&cs_pf"
   else
     echo "noise: island measure out of range, no figures"
   end

@@ -100,15 +100,19 @@ if live
 
   * input-referred density over that of two ideal devices at the same gm
   save all
-  noise v(outp, outn) vdiff dec 10 1meg 100meg
+  noise v(outp, outn) vdiff dec 10 1k 10g
   setplot previous
+  * the whole differential input-referred spectrum, which lerhold.model integrates
+  wrdata ota_noise.txt inoise_spectrum
   let kt = 1.380649e-23 * (273.15 + $temp)
   let nf_curve = inoise_spectrum^2 / (4 * kt * (2/3) * 2 / $gm_value)
   * read at 10 MHz, inside the hold loop's band, where flicker noise still adds
-  let nf = nf_curve[10]
-  let f_nf = frequency[10]
+  let nf = nf_curve[40]
+  let f_nf = frequency[40]
+  let density_nv = inoise_spectrum[40] * 1e9
   if abs(f_nf - 10meg) lt 1k
     echo "nf = $&nf"
+    echo "vn_density_nv = $&density_nv"
   end
 
   * slew, both outputs, from 50 mV to 250 mV off vcmo
