@@ -147,6 +147,118 @@ The total meets the 250 µV row and misses the 180 µV stretch row. The hold par
 β is 0.68-0.76, lower than the planned 0.82, because the input pair adds about 0.38 pF per island,
 which raises the track term too.
 
+Model
+-----
+
+lerhold.model describes the half circuit in hold as the flip-around stage of Gai, *Noise analysis
+for switched-capacitor circuitry*, section 4.3, with C2 = Cs and C1 = Ct + Cp, the whole island
+capacitance less Cs. ``python -m lerhold.model --corner ss --temp 125`` runs the model bench at the
+corner of that process nearest the temperature (ss_hot here), through ``signoff sim``, and prints
+the track noise, the hold noise, the total input-referred noise and the settling error at 45 ns.
+``--corner all`` runs every corner and names the worst.
+
+The model bench is a command bench of signoff/lerhold.toml. At each corner it runs the OTA, flip
+and noise decks behind signoff's corner header and cell netlist, in its own folder, and takes
+every parameter from them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - parameter
+     - deck
+     - how
+   * - Cs, island, β = Cs/island
+     - noise
+     - AC run in track, as for the noise estimate
+   * - R5, the flip switch
+     - flip
+     - resistance at VCMO, the operating point of the noise estimate
+   * - output load besides the feedback network
+     - flip
+     - capacitance on each output with the islands at AC ground, less Cs, plus cadc
+   * - g_m, f_u, slew rate
+     - ota
+     - at the OTA bench's 1.6 pF load
+   * - OTA input-referred density
+     - ota
+     - differential spectrum from 1 kHz to 10 GHz
+
+The OTA is a transconductor, so in hold its unity-gain frequency is ω_u = g_m/C_hold with
+C_hold = C_ext + Cs(1 − β), the load that the loop sees when it is broken at the OTA's input. The
+OTA bench's f_u and slew rate are moved from its own load, g_m/(2π f_u), to C_hold. C_hold is
+2.84-2.91 pF at 125 °C against the OTA bench's 1.6 pF plus about 0.25 pF of the OTA's own, because
+the flip switch's channel and junctions, the CMFB's sense capacitor and the wiring add about
+1.1 pF on each output. The OTA's noise enters as its input-referred density (the basis that DR23
+asks for), not as a noise factor.
+
+The terms, each differential:
+
+- track: 2kT/(β·Cs), the charge sampled on the island and moved onto Cs;
+- flip switch in the loop's band: 4kT·R5 ∫|f5|² df twice, with f5 and the denominator of eq. 4.24
+  evaluated as they stand (R4·C1 ≠ R5·C2 here, so the closed form of eqs. 4.29 to 4.31 does not
+  apply, DR11);
+- OTA: ∫ S(f)·|N(s)/D(s)|² df from 1 kHz to 10 GHz, the band of the noise estimate, where N(s) is
+  the input term of eq. 4.21 and D(s) the same denominator. Above ω_u the OTA bench's
+  input-referred density rises only because its transconductance lags behind the folding node,
+  and in hold the same noise reaches the output as the same current into the same load, so the
+  density is held at its value at ω_u;
+- flip switch above the loop's band: kT·Cs(1 − β)/(C_ext·C_hold) twice, the output node being a
+  capacitor there.
+
+R4 is taken as zero. Most of C1 (the pair's gates and the wiring) has no switch in series, and
+the reference switches behind Ct reach the output through Ct/Cs = 1/8. The model also leaves out
+the noise of the bias, the CMFB and the references, which the transistor estimate holds. Settling
+is slewing at the hold's slew rate down to SR·τ, then the step response of N(s)/D(s) with its two
+poles, from the moment the loop closes. θ = R5·Cs·β·ω_u is printed, with r_fopt = m·r_s +
+(m + 1)/g_m of the settling-time optimisation paper for m = C1/Cs and r_s = R4.
+
+Model against the transistor estimate at 125 °C, ``python -m lerhold.model --corner all --temp
+125`` on the extracted core (working tree of commit 20acb28, with the model bench in
+signoff/lerhold.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - track (µV)
+     - hold (µV), of it the OTA
+     - model total (µV)
+     - noise bench (µV)
+     - difference
+     - ω_u in hold
+     - θ
+   * - tt
+     - 99.2
+     - 174.8, 172.0
+     - 201.0
+     - 207.0
+     - 2.9 %
+     - 107.5 MHz
+     - 0.022
+   * - ss_hot, ss_cold
+     - 91.3
+     - 168.8, 165.3
+     - 191.9
+     - 199.8
+     - 4.0 %
+     - 99.7 MHz
+     - 0.047
+   * - ff_cold
+     - 108.9
+     - 184.6, 182.1
+     - 214.3
+     - 219.1
+     - 2.2 %
+     - 119.8 MHz
+     - 0.013
+
+The model_noise row (at most 25 %) is met at every corner. The track term is the same formula on
+the same island measure in both, so the comparison tests the hold part, where the model is 2.9 %
+(ff_cold) to 5.0 % (ss_hot) low. The bias, CMFB and reference noise that the model leaves out
+is part of that difference. The model's settling error at 45 ns is 1e-6 to 1e-5 mV, far below the step bench's 0.006 to 0.019 mV, so the step
+bench's residue comes from slower effects than the two poles and the slewing that the model holds.
+
 Settling
 --------
 

@@ -196,3 +196,22 @@ Benches lost their amplifier
    Once the core was drawn, the OTA and the CMFB were no longer cells of the configuration, so the
    ota and bias benches and the loop bench's replica CMFB stopped with "unknown subckt". Each now
    includes the schematic it needs beside the extracted core.
+
+Model of the flip-around stage
+------------------------------
+
+Hold noise read far too high
+   The first model took the OTA bench's f_u as the hold loop's and integrated the OTA's whole
+   input-referred spectrum. At tt and 125 °C it gave 448 µV of hold noise against the noise bench's
+   182 µV. The OTA bench loads each output with 1.6 pF, but in hold the loop sees 2.89 pF (the flip
+   switch's channel, the CMFB's sense capacitor and the wiring add 1.1 pF to cadc and Cs(1 − β)),
+   and above f_u the bench's input-referred density rises tenfold by 10 GHz only because the OTA's
+   transconductance lags. The flip bench now measures the output load with the islands at AC
+   ground, the model moves f_u and the slew rate to that load, and holds the density at its value
+   at f_u. The hold noise then reads 174.8 µV against 181.7 µV.
+
+Hold load measured at 0 V
+   The flip bench's first load measure set the outputs to v(vdd)/2 read after an AC run, where
+   v(vdd) is the small-signal value, so the outputs sat at 0 V and the switch read 11.4 Ω. The
+   level is now read from the operating point before the sweep, and the switch reads 29.1 Ω at
+   VCMO (tt, 125 °C).
