@@ -6,12 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE_RUN := build/signoff/lerhold.sim.sine/spec/sine/tt
 LAYOUT := build/layout/lerhold_core.mag
 NETLIST := build/layout/lerhold_core.sim.spice
+RUN ?= build/signoff/lerhold
+CORE_RUN ?= build/signoff/core
 
 # signoff's post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: typ corners mc testmode layout netlist core crossings test pytest signoff
+.PHONY: typ corners mc testmode layout netlist core crossings test pytest signoff datasheet
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -78,8 +80,22 @@ test: pytest signoff
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# each run leaves build/signoff/NAME.commit, its commit and whether the tree had uncommitted changes.
+# The state is read before the run, and the stamp is written only when the run left a report (exit 0 or 1).
 signoff: $(NETLIST) $(VENV)/installed
 	@for config in $(CONFIGS); do \
+		stamp=build/signoff/$$(basename $$config .toml).commit; \
+		rm -f $$stamp; \
+		commit=$$(git rev-parse --short HEAD) || exit 1; \
+		if [ -n "$$(git status --porcelain)" ]; then state=modified; else state=clean; fi; \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run $$config; \
+		status=$$?; \
+		if [ $$status -le 1 ]; then echo "$$commit $$state" > $$stamp; fi; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# doc/datasheet.rst and its plots from one run of signoff/lerhold.toml, with the core's area from
+# CORE_RUN, a run of signoff/core.toml. RUN_LABEL names a run that has no commit stamp.
+datasheet: $(VENV)/installed
+	$(PYTHON) -m lerhold.datasheet $(RUN) doc/datasheet.rst --core $(CORE_RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")

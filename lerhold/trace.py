@@ -32,7 +32,7 @@ def main(argv=None):
     axis.axvline(45, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("time after the falling CLK edge (ns)")
     axis.set_ylabel("OUTP - OUTN (V)")
-    axis.set_title("lerhold hold phase, sine bench, tt (schematic)")
+    axis.set_title("lerhold hold phase, sine bench, tt")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     png = pathlib.Path(args.png)
