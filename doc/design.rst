@@ -259,6 +259,14 @@ the same island measure in both, so the comparison tests the hold part, where th
 is part of that difference. The model's settling error at 45 ns is 1e-6 to 1e-5 mV, far below the step bench's 0.006 to 0.019 mV, so the step
 bench's residue comes from slower effects than the two poles and the slewing that the model holds.
 
+With fault F1 planted (Cs+ and Cs− of 8 units, tests/faults/f1_cs_eight_units.patch on a copy of
+commit 1684156, ``make netlist`` rebuilt there), the model bench at tt and 125 °C reads Cs =
+0.812 pF, β = 0.521 and a track term of 161.2 µV, and its total rises from 201.0 µV to 263.4 µV
+while the noise bench inside it reads 266.6 µV against 207.0 µV (``signoff sim
+signoff/lerhold.toml model --corner tt --at temp=125`` in both trees). The ratio bench catches
+the fault, with Ct/Cs = 0.2504 and an error of 100.3 % against the row's 2 % (``signoff sim
+signoff/lerhold.toml ratio --corner tt`` on the same copy).
+
 Settling
 --------
 
@@ -528,15 +536,24 @@ Verification
      - vmax_v twice
    * - flip
      - core in hold with the outputs forced over VDD/2 ± 0.4 V, small-signal current through the
-       flip switch at 1 kHz
-     - flip_rmax_ohm (no row)
+       flip switch at 1 kHz; then at VCMO, and the capacitance on each output at 1 MHz with the
+       islands at AC ground
+     - flip_rmax_ohm, flip_rmid_ohm, output_load_pf, island_load_pf (no row)
+   * - ratio
+     - core, test network and bias in hold as in the noise bench, REFP and REFN driven
+       differentially at 1 kHz, output step against the test plates' step
+     - cap_ratio_err_pct (row cap_ratio, fault F1)
+   * - model
+     - command bench (lerhold.model): the ota, flip and noise decks at the corner, then the model
+     - noise_err_pct (row model_noise) and the model's own figures
    * - bias
      - bias block alone with the OTA's gates as load, running current from an operating point,
        then fast and slow supply ramps (lerhold.measure)
      - t_start_us twice (row bias_startup)
    * - boot, ota, testnet
-     - block checks with no rows
-     - Ron, OTA gain, f_u, NF, slew, Ct
+     - block checks with no rows; the ota bench also writes the OTA's differential input-referred
+       spectrum from 1 kHz to 10 GHz for the model
+     - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew, Ct
 
 The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
 circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
