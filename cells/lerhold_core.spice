@@ -64,4 +64,20 @@ xflpp SP P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=
 xflnn SN P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xflnp SN P2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
+* hold-noise load: 14 units take ff_cold from 219 to 175 uV, with settling at ss_hot 0.32 mV
+xcl1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl6 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl7 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl8 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl9 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl10 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl11 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl12 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl13 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcl14 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 .ends lerhold_core

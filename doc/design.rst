@@ -57,7 +57,8 @@ Blocks
      - reference switches of the test plates TP and TN, common-mode switches of SP and SN
    * - lerhold_core
      - VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
-     - OTA, CMFB, Cs± of 16 MIM units and Ct± of two in one array, P1E, flip and reset switches
+     - OTA, CMFB, Cs± of 16 MIM units and Ct± of two in one array, P1E, flip and reset switches,
+       an output load of 14 MIM units
    * - lerhold
      - VDD VSS INP INN OUTP OUTN CLK TE TSEL REFP REFN
      - top level
@@ -129,23 +130,47 @@ Noise
 
 The noise bench adds the sampled kT/C of the track island, 2kT/(β·Cs) with β and Cs taken from an
 AC run in track, to the hold-phase .noise of the core integrated from 1 kHz to 10 GHz. ngspice has no
-periodic noise analysis, so the figure is an estimate. At 125 °C (noise bench in the ``.ci/run`` of commit ea7f8f9, each corner at 125 °C):
+periodic noise analysis, so the figure is an estimate. β is 0.65-0.71, lower than the planned 0.82,
+because the input pair adds about 0.38 pF per island, which raises the track term too.
+
+The hold part is mostly the OTA's, which goes as nf·kT/(β·C_hold) (Model, below). On the drawn
+core without an output load the estimate at 125 °C read 207.0 µV at tt, 199.8 µV at ss_hot and
+ss_cold, and 219.1 µV at ff_cold (``.ci/run`` of commit b933137). That meets the 250 µV row and
+missed the 180 µV stretch target at every corner. The model put 182.1 µV of the 219.1 µV at ff_cold
+on the OTA and 108.9 µV on the track, so the hold load was chosen as the lever, because settling
+had a margin of 40 to 1 (0.019 mV against 0.78 mV at ss_hot).
+
+The first attempt placed MIM units across the outputs in the bench decks of the extracted core,
+on a copy of commit 20acb28 (``signoff sim ... noise --corner ff_cold``):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - total (µV)
-   * - tt
-     - 211.5
-   * - ss_hot and ss_cold
-     - 203.7
-   * - ff_cold
-     - 224.1
+   * - units across the outputs
+     - 0
+     - 8
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 16
+   * - noise at ff_cold, 125 °C (µV)
+     - 219.1
+     - 188.6
+     - 183.7
+     - 181.5
+     - 179.4
+     - 177.5
+     - 175.7
+     - 172.4
 
-The total meets the 250 µV row and misses the 180 µV stretch row. The hold part is mostly the OTA.
-β is 0.68-0.76, lower than the planned 0.82, because the input pair adds about 0.38 pF per island,
-which raises the track term too.
+Sixteen units gave 0.566 mV of settling error at ss_hot, and the error about doubles for every
+two units, so 14 units were drawn into the core (Layout, below). A unit is 102 fF at tt, 117 fF at
+ss and 89 fF at ff, so the load adds 2.5 to 3.3 pF to each side in the differential mode and
+nothing in the common mode. On the drawn core the estimate at 125 °C is 160.3 µV at tt, 148.9 µV
+at ss_hot and ss_cold, and 174.9 µV at ff_cold (commit 549ec3e with the load drawn), which meets
+the stretch target at every corner.
 
 Model
 -----
@@ -186,10 +211,10 @@ every parameter from them:
 
 The OTA is a transconductor, so in hold its unity-gain frequency is ω_u = g_m/C_hold with
 C_hold = C_ext + Cs(1 − β), the load that the loop sees when it is broken at the OTA's input. The
-OTA bench's f_u and slew rate are moved from its own load, g_m/(2π f_u), to C_hold. C_hold is
-2.84-2.91 pF at 125 °C against the OTA bench's 1.6 pF plus about 0.25 pF of the OTA's own, because
-the flip switch's channel and junctions, the CMFB's sense capacitor and the wiring add about
-1.1 pF on each output. The OTA's noise enters as its input-referred density (the basis that DR23
+OTA bench's f_u and slew rate are moved from its own load, g_m/(2π f_u), to C_hold. Without the output
+load C_hold was 2.84-2.91 pF at 125 °C against the OTA bench's 1.6 pF plus about 0.25 pF of the
+OTA's own, because the flip switch's channel and junctions, the CMFB's sense capacitor and the
+wiring add about 1.1 pF on each output. The output load raises it to 5.4-6.3 pF. The OTA's noise enters as its input-referred density (the basis that DR23
 asks for), not as a noise factor.
 
 The terms, each differential:
@@ -214,8 +239,8 @@ poles, from the moment the loop closes. θ = R5·Cs·β·ω_u is printed, with r
 (m + 1)/g_m of the settling-time optimisation paper for m = C1/Cs and r_s = R4.
 
 Model against the transistor estimate at 125 °C, ``python -m lerhold.model --corner all --temp
-125`` on the extracted core (working tree of commit 20acb28, with the model bench in
-signoff/lerhold.toml):
+125`` on the extracted core with the output load (working tree of commit 549ec3e with the load
+drawn):
 
 .. list-table::
    :header-rows: 1
@@ -230,36 +255,39 @@ signoff/lerhold.toml):
      - θ
    * - tt
      - 99.2
-     - 174.8, 172.0
-     - 201.0
-     - 207.0
-     - 2.9 %
-     - 107.5 MHz
-     - 0.022
+     - 124.6, 123.6
+     - 159.3
+     - 160.3
+     - 0.64 %
+     - 53.3 MHz
+     - 0.011
    * - ss_hot, ss_cold
      - 91.3
-     - 168.8, 165.3
-     - 191.9
-     - 199.8
-     - 4.0 %
-     - 99.7 MHz
-     - 0.047
+     - 116.3, 115.0
+     - 147.8
+     - 148.9
+     - 0.75 %
+     - 46.3 MHz
+     - 0.022
    * - ff_cold
      - 108.9
-     - 184.6, 182.1
-     - 214.3
-     - 219.1
-     - 2.2 %
-     - 119.8 MHz
-     - 0.013
+     - 135.7, 134.7
+     - 174.0
+     - 174.9
+     - 0.53 %
+     - 63.0 MHz
+     - 0.007
 
-The model_noise row (at most 25 %) is met at every corner. The track term is the same formula on
-the same island measure in both, so the comparison tests the hold part, where the model is 2.9 %
-(ff_cold) to 5.0 % (ss_hot) low. The bias, CMFB and reference noise that the model leaves out
-is part of that difference. The model's settling error at 45 ns is 1e-6 to 1e-5 mV, far below the step bench's 0.006 to 0.019 mV, so the step
-bench's residue comes from slower effects than the two poles and the slewing that the model holds.
+The model_noise row (at most 25 %) is met at every corner. Before the load was drawn the model read
+201.0, 191.9 and 214.3 µV against 207.0, 199.8 and 219.1 µV (2.2 to 4.0 %). The track term is the
+same formula on the same island measure in both, so the comparison tests the hold part, which the
+model puts 1 % low with the load and 3 to 5 % low without it. The bias, CMFB and reference noise
+that the model leaves out is part of that difference. The model's settling error at 45 ns is
+0.17 mV at tt, 0.61 mV at ss_hot and 0.033 mV at ff_cold, against 0.023 mV (tt) and 0.322 mV
+(ss_hot) on the step bench, so the model, which starts the window when the loop closes and takes
+the slew rate of the OTA bench moved to the hold load, is about twice as pessimistic at ss_hot.
 
-With fault F1 planted (Cs+ and Cs− of 8 units, tests/faults/f1_cs_eight_units.patch on a copy of
+Before the output load was drawn, with fault F1 planted (Cs+ and Cs− of 8 units, tests/faults/f1_cs_eight_units.patch on a copy of
 commit 1684156, ``make netlist`` rebuilt there), the model bench at tt and 125 °C reads Cs =
 0.812 pF, β = 0.521 and a track term of 161.2 µV, and its total rises from 201.0 µV to 263.4 µV
 while the noise bench inside it reads 266.6 µV against 207.0 µV (``signoff sim
@@ -272,10 +300,12 @@ Settling
 
 The step bench stretches the measured hold to 250 ns and takes the error as
 |OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
-tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). Slewing 0.4 V per side at the
-slowest 59 V/µs takes about 7 ns, and the loop crosses over at 79-144 MHz, so the time constant is
-below 2 ns and more than 15 of them remain of the 45 ns. The error is 0.004 mV at tt and at most
-0.028 mV (ss_hot) in the ``.ci/run`` of commit ea7f8f9.
+tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). With the output load the OTA
+sees 5.4 to 6.3 pF per side in hold, so its slew rate there is 17.7 V/µs at ss_hot and the
+differential loop crosses over at 34 MHz (model bench and loop bench, 125 °C). Slewing 0.4 V per
+side then takes about 18 ns, and the rest of the window holds about five time constants. The error
+is 0.322 mV at ss_hot and 0.023 mV at tt against the 0.78 mV row (step bench, commit 549ec3e with
+the load drawn). Without the load it was 0.019 mV at ss_hot.
 
 Bias and start-up
 -----------------
@@ -348,6 +378,14 @@ fingers of 10 µm a side), the sinks and the top sources are interdigitated in A
 dummy at each row end, and the P and N halves are mirrored about the centre line. The pair has its
 own n-well tied to the tail.
 
+The output load (layout/load.tcl), 14 MIM units between OUTP and OUTN, lowers the hold noise,
+which is mostly the OTA's and falls as the OTA's load grows. It stands in two columns of seven
+units beside the amplifier, below the ends of the channel, where the cell was empty, so the area
+did not change. Alternate units swap their plates and the right column mirrors the left with the
+outputs swapped, so each output carries seven top plates and seven bottom plates. Each output
+track runs the whole channel and crosses the array stub of the far summing node once (0.19 fF), so
+XP and XN see both outputs alike.
+
 Extracted wiring against the layout budgets, from the ``signoff run signoff/core.toml`` of the
 drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
 
@@ -359,23 +397,60 @@ drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
      - budget
      - largest parts
    * - XP, XN
-     - 67.5 fF, 67.9 fF
+     - 67.7 fF, 68.0 fF
      - 50 fF each, matched within 5 fF
      - VSS 17.2 fF, the pair's tail well 15.5 fF, fold node 8.1 fF, each other 7.8 fF
    * - OUTP, OUTN
-     - 136.2 fF, 133.2 fF
+     - 192.0 fF, 189.3 fF
      - 100 fF each
-     - own input plate 36.5 fF (the flip switch's stripes), top source 16.2 fF, VSS 12.5 fF
+     - own input plate 36.5 fF (the flip switch's stripes), the other output 33.2 fF, VSS 32.3 fF
+       and 38.0 fF
    * - SP, SN to the flip switches
      - 6.9 Ω of metal at most, by hand
      - 10 Ω
      - plate strap on metal2 3.7 Ω, via2 to the plate 0.9 Ω, buses on metal3 1.0 Ω
 
-Both capacitance budgets are missed and stand on the pending list. The rows that they protect
-still hold on the extracted core. The noise row reads 219.1 µV at ff_cold against 220.9 µV before
-the input pair was redrawn and 224.1 µV on the schematic, because the larger output load narrows
-the noise bandwidth about as much as the lower β raises the track term. Settling at ss_hot reads
-0.02 mV and the phase margins stay above 78° (``signoff sim``, extracted core).
+Both capacitance budgets are missed and stand on the pending list. The output load added 55.9 fF
+of wiring to OUTP and 56.1 fF to OUTN. Of that, 25.3 fF lies between the outputs and adds to the
+load, and about 27 fF goes to VSS and VDD from the bottom plates and the longer tracks. The rows
+that the budgets protect hold on the extracted core with the load. Each figure below is from
+``signoff sim signoff/lerhold.toml BENCH --corner C -j 1``, with ``--samples 0`` for the sine bench,
+on commit 549ec3e with the load drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - corner
+     - limit
+   * - noise, at 125 °C
+     - 160.3, 148.9, 148.9, 174.9 µV
+     - tt, ss_hot, ss_cold, ff_cold
+     - 250 µV, stretch 180 µV
+   * - settling
+     - 0.322, 0.023 mV
+     - ss_hot, tt
+     - 0.78 mV
+   * - pm_dm, pm_cm
+     - 84.8°, 100.1°
+     - ss_cold
+     - 55°
+   * - sfdr
+     - 77.0 dB
+     - ss_hot
+     - 60 dB, stretch 66 dB
+   * - model_noise
+     - 0.53 %, 0.75 %
+     - ff_cold, ss_hot
+     - 25 %
+   * - cap_ratio
+     - 0.29 %
+     - tt
+     - 2 %
+
+Before the load the noise row read 219.1 µV at ff_cold and settling 0.02 mV at ss_hot. The loop
+row of ``make core`` gives 84.7° to 86.3° over the four corners.
 
 The resistance estimate takes the worst unit, in the lower row at the far column, with metal1 and
 metal2 at 0.125 Ω/sq, metal3 at 0.047 Ω/sq and 3.41 Ω a via2 cut: 4 cuts to the plate

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here array.tcl]
 source [file join $here amplifier.tcl]
+source [file join $here load.tcl]
 
 load lerhold_core
 units microns
@@ -86,6 +87,17 @@ dict for {net x} $amp_pins {
     rect metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$ty + 0.4}]
     via via3 $x $ty
     dict lappend span $net $x
+}
+
+# hold load beside the amplifier, on the output tracks extended to both ends. Either output
+# then crosses the far summing node's array stub once, so XP and XN see the outputs alike.
+set xc [expr {[dict get $amplifier width] / 2.0}]
+set load [draw_load $xc [expr {$xc + 0.4}] 0.0 $track_y]
+dict for {net xs} $load {
+    foreach x $xs {
+        via via3 $x [dict get $track_y $net]
+        dict lappend span $net $x
+    }
 }
 
 # ports: on the tracks at their left ends, else on the stub where it meets the channel

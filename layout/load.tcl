@@ -1,0 +1,96 @@
+namespace eval load {
+    variable unit 7.0
+    variable pitch 8.6
+    variable count 7
+
+    # across a column, outward from the amplifier
+    variable inner_bus {0.0 1.0}
+    variable capm {1.3 8.3}
+    variable outer_bus {8.6 9.6}
+
+    # x = a u + b
+    variable transform {1 0}
+}
+
+proc load::grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc load::rect {layer u1 y1 u2 y2} {
+    variable transform
+    lassign $transform a b
+    set x1 [expr {$a * $u1 + $b}]
+    set x2 [expr {$a * $u2 + $b}]
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    magic::paint $layer
+}
+
+# one unit with its capm top edge at yt. The plate widens to 0.8 um under the bus of
+# its own net, and the top plate reaches the other bus from a pad 0.2 um inside capm.
+proc load::unit {yt top_outer} {
+    variable unit
+    variable capm
+    variable inner_bus
+    variable outer_bus
+    lassign $capm c1 c2
+    set yb [expr {$yt - $unit}]
+    set cy [expr {$yb + $unit / 2.0}]
+
+    if {$top_outer} {
+        rect m3 [expr {$c1 - 0.8}] [expr {$yb - 0.2}] [expr {$c2 + 0.2}] [expr {$yt + 0.2}]
+        rect via3 [expr {$c1 - 0.7}] [expr {$yb + 0.5}] [expr {$c1 - 0.36}] [expr {$yt - 0.5}]
+        set pad [expr {$c2 - 0.7}]
+        set reach [lindex $outer_bus 0]
+    } else {
+        rect m3 [expr {$c1 - 0.2}] [expr {$yb - 0.2}] [expr {$c2 + 0.8}] [expr {$yt + 0.2}]
+        rect via3 [expr {$c2 + 0.36}] [expr {$yb + 0.5}] [expr {$c2 + 0.7}] [expr {$yt - 0.5}]
+        set pad [expr {$c1 + 0.2}]
+        set reach [lindex $inner_bus 1]
+    }
+    rect mimcap $c1 $yb $c2 $yt
+    rect mimcc $pad [expr {$cy - 0.295}] [expr {$pad + 0.5}] [expr {$cy + 0.295}]
+    rect m4 [expr {$pad - 0.005}] [expr {$cy - 0.3}] [expr {$pad + 0.505}] [expr {$cy + 0.3}]
+    rect m4 $reach [expr {$cy - 0.3}] $pad [expr {$cy + 0.3}]
+}
+
+proc load::column {ytop outer_top inner_top} {
+    variable unit
+    variable pitch
+    variable count
+    variable inner_bus
+    variable outer_bus
+    for {set k 0} {$k < $count} {incr k} {
+        unit [expr {$ytop - $k * $pitch}] [expr {$k % 2 == 0}]
+    }
+    set bottom [expr {$ytop - ($count - 1) * $pitch - $unit}]
+    lassign $outer_bus u1 u2
+    rect m4 $u1 $bottom $u2 $outer_top
+    lassign $inner_bus u1 u2
+    rect m4 $u1 $bottom $u2 $inner_top
+}
+
+# a column each side of the centre line xc, inner bus edge at edge from it, top capm edge
+# at ytop; each bus ends 0.4 um above its net's height in tops. Returns the bus centres.
+proc draw_load {xc edge ytop tops} {
+    set saved_snap [snap]
+    snap internal
+    units microns
+    set buses [dict create]
+
+    # the right column is the left one mirrored, with the outputs swapped
+    foreach {side outer inner} {-1 OUTP OUTN 1 OUTN OUTP} {
+        set load::transform [list $side [expr {$xc + $side * $edge}]]
+        load::column $ytop [expr {[dict get $tops $outer] + 0.4}] [expr {[dict get $tops $inner] + 0.4}]
+        foreach net [list $outer $inner] range [list $load::outer_bus $load::inner_bus] {
+            lassign $range u1 u2
+            dict lappend buses $net [load::grid [expr {$xc + $side * ($edge + ($u1 + $u2) / 2.0)}]]
+        }
+    }
+
+    set load::transform {1 0}
+    snap $saved_snap
+    units microns
+    return $buses
+}
