@@ -52,13 +52,14 @@ xp1ep XP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=
 xp1en XN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output reset in track
-* 1.3 kohm worst case near 0.87 V at ss_cold, under 1 ns across the two output loads
+* 1.3 kohm worst case near 0.87 V at ss_cold, about 3 ns across the output loads and the hold-noise load
 xrstn OUTP P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrstp OUTP P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * flip switches
 * theta = r*cs*beta*wu <= 0.3 at ss_cold needs r <= 165 ohm (cs 1.87 pF, beta 0.755, fu 204 MHz).
 * these give 148 ohm at 0.87 V, the worst point of 0.41-1.21 V (flip bench), so theta peaks at 0.27.
+* the hold-noise load below slows the loop to fu near 77 MHz at ss_cold, where theta is about 0.10.
 xflpn SP P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xflpp SP P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 nf=34 ad=49.3 as=49.3 pd=340.58 ps=340.58
 xflnn SN P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58

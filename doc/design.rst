@@ -284,8 +284,10 @@ same formula on the same island measure in both, so the comparison tests the hol
 model puts 1 % low with the load and 3 to 5 % low without it. The bias, CMFB and reference noise
 that the model leaves out is part of that difference. The model's settling error at 45 ns is
 0.17 mV at tt, 0.61 mV at ss_hot and 0.033 mV at ff_cold, against 0.023 mV (tt) and 0.322 mV
-(ss_hot) on the step bench, so the model, which starts the window when the loop closes and takes
-the slew rate of the OTA bench moved to the hold load, is about twice as pessimistic at ss_hot.
+(ss_hot) on the step bench. The model starts the window when the loop closes, not at the CLK
+edge 2.6 ns earlier, slews the whole step although charge sharing moves part of it at once, and
+takes the OTA bench's slew current, measured with an ideal CMFB. It is about twice as pessimistic
+at ss_hot, and no row reads it (DR27).
 
 Before the output load was drawn, with fault F1 planted (Cs+ and Cs− of 8 units, tests/faults/f1_cs_eight_units.patch on a copy of
 commit 1684156, ``make netlist`` rebuilt there), the model bench at tt and 125 °C reads Cs =
@@ -302,10 +304,14 @@ The step bench stretches the measured hold to 250 ns and takes the error as
 |OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
 tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). With the output load the OTA
 sees 5.4 to 6.3 pF per side in hold, so its slew rate there is 17.7 V/µs at ss_hot and the
-differential loop crosses over at 34 MHz (model bench and loop bench, 125 °C). Slewing 0.4 V per
-side then takes about 18 ns, and the rest of the window holds about five time constants. The error
-is 0.322 mV at ss_hot and 0.023 mV at tt against the 0.78 mV row (step bench, commit 549ec3e with
-the load drawn). Without the load it was 0.019 mV at ss_hot.
+differential loop crosses over at 34 MHz (model bench and loop bench, 125 °C). On the step trace
+at ss_hot, with the load in the bench deck, P2 closes 2.6 ns after CLK and charge sharing moves
+the output about 70 mV at once. Slewing then lasts to about 16 ns, faster early on than the OTA
+bench's slew rate because the slow SC CMFB lets one side draw about half of the tail current, and
+about six time constants of 4.8 ns remain (hand fit to the trace). The error is 0.322 mV at ss_hot
+and 0.023 mV at tt against the 0.78 mV row (step bench, commit 549ec3e with the load drawn).
+Without the load it was 0.019 mV at ss_hot. The error grows about as the tenth power of the load,
+so 14 units is the most that the core may carry (DR26).
 
 Bias and start-up
 -----------------

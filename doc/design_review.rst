@@ -205,7 +205,7 @@ each case was worked by hand. The serious cases were then shown or repaired with
      - lesser
      - The model takes the OTA's input-referred density, or a noise factor on one basis that the
        design description states.
-     - model_noise row (model not built yet)
+     - model_noise row, tests/test_model.py (the OTA enters as its input-referred spectrum)
    * - DR24
      - Capacitance-only extraction cannot see the metal resistance of the flip path, and θ ≤ 0.3
        has 17 Ω of margin at ss_cold. The flip bench swept 0.41-1.21 V at every corner, where tt
@@ -222,3 +222,33 @@ each case was worked by hand. The serious cases were then shown or repaired with
        testnet bench (``signoff sim signoff/lerhold.toml testnet --corner tt --samples 4``) moved
        Ct between 204.48 and 204.55 fF. No change.
      - testnet bench with samples
+   * - DR26
+     - With the 14-unit output load the hold loop crosses over at 34 MHz at ss_hot, so the
+       full-scale step slews until about 16 ns after CLK and about six time constants of 4.8 ns
+       remain. The settling row has 2.8 times margin instead of 41, and the error grows about as
+       the tenth power of the load (12, 14 and 16 units read 0.121, 0.278 and 0.566 mV with the
+       load in the bench decks), so about 17 units would fail it.
+     - lesser
+     - 14 units is the most that the core may carry, stated in the design description. The
+       specification's own bound, GB ≥ 34.1 MHz at β = 0.709, is still met (46 MHz in hold).
+       The worst crossing reads 0.042 mV (ff_hot_lowv).
+     - settling row at ss_hot on the drawn core
+   * - DR27
+     - The model's settling error counts 45 ns from the loop closing and not from CLK, which
+       leaves out the 2.6 ns to P2, slews the whole 0.4 V per side although charge sharing moves
+       about 70 mV at once, and takes the OTA bench's slew current, measured with an ideal CMFB,
+       where the slow SC CMFB lets one side draw more early on. At ss_hot it reads 0.61 mV against
+       0.32 mV on the step bench, and 0.93 mV with the delay put in.
+     - lesser
+     - No row reads the model's settling. The design description states what it leaves out and
+       quotes the step bench beside it.
+     - model bench's settle_err_mv beside the step row
+   * - DR28
+     - After the output load was added, comments and text still gave the loop before it: the
+       reset's settling under 1 ns (about 3 ns at ss_cold with the load), the flip switch's θ of
+       0.27 at 204 MHz (about 0.10 at 77 MHz), and slewing of 7 ns with more than 15 time
+       constants left.
+     - lesser
+     - Comments in cells/lerhold_core.spice and the Settling and Model sections were brought up
+       to date.
+     - none; text only

@@ -215,3 +215,18 @@ Hold load measured at 0 V
    v(vdd) is the small-signal value, so the outputs sat at 0 V and the switch read 11.4 Ω. The
    level is now read from the operating point before the sweep, and the switch reads 29.1 Ω at
    VCMO (tt, 125 °C).
+
+Planted faults
+--------------
+
+Fault build reached for the package registry
+   Fault F1 rebuilds the extracted core in signoff's copy of the project, which has no .venv, so a
+   plain make netlist would first build the environment with pip. The fault's build is
+   make -o .venv/installed PYTHON=python3 netlist, because lerhold.netlist needs only the standard
+   library.
+
+Faults alone ran out of time
+   signoff run --only faults first runs the whole spec check on the clean tree, which at -j 1
+   takes hours, and signoff stopped it after 60 minutes. A whole run reuses its own spec results,
+   so CI is not affected. F1 alone was shown caught with a configuration that held only the
+   corners, the ratio bench, its row and the fault (100.25 to 100.43 % against 2 %, 43 s).
