@@ -41,7 +41,8 @@ MODEL_FIGURES = [
     ("vn_track_uv", "track part", "uV"),
     ("vn_hold_uv", "hold part", "uV"),
     ("vn_ota_uv", "hold part of the OTA", "uV"),
-    ("vn_switch_uv", "hold part of the switches", "uV"),
+    ("vn_switch_uv", "hold part of the flip switch in the loop's band", "uV"),
+    ("vn_flip_hf_uv", "hold part of the flip switch above the band", "uV"),
     (TRANSISTOR, "transistor estimate in the model bench", "uV"),
     ("noise_err_pct", "model against the transistor estimate", "%"),
     ("theta", "θ = R·Cs·β·ω_u", ""),
@@ -683,7 +684,9 @@ def render(run, results, model, figures, label, command, core, area, picture):
     lines += paragraph(
         f"The core, lerhold_core, is drawn as one flat cell of {area:.0f} µm², as reported by the",
         f"signoff run in {core}. The capacitor array with its switches is placed above, the amplifier",
-        "with the CMFB below, and a channel of shared tracks runs between them.")
+        "with the CMFB below, and a channel of shared tracks runs between them. The output load of 14",
+        "MIM units between OUTP and OUTN, which lowers the hold-phase noise, stands in two columns",
+        "beside the amplifier.")
     lines += [f".. figure:: {picture}", "   :width: 450", "", "   The drawn core, made by layout/picture.py.", ""]
     return "\n".join(lines)
 

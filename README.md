@@ -29,39 +29,45 @@ the hold phase through θ = R·C·β·ω_u, and not for kT/C alone.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone of commit 2f936f0 (`signoff run
-signoff/lerhold.toml` and `signoff run signoff/core.toml`). The core (OTA, CMFB, capacitor array
-and switches) is drawn, and every bench that holds it simulated its capacitance extraction with
-merged fingers. The other blocks are schematics with junction areas. signoff's own table marks
-every figure of this configuration "on the schematic". Worst is the worst corner, or the worst
-mismatch sample where the row asks for samples.
+Figures from one `bash .ci/run` in a clean clone of commit 2de31fc (`signoff run
+signoff/lerhold.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS, 38 min in all). The
+core (OTA, CMFB, capacitor array, output load and switches) is drawn, and every bench that holds it
+simulated its capacitance extraction with merged fingers. The other blocks are schematics with
+junction areas. signoff's own table marks every figure of this configuration "on the schematic";
+the source column below is taken from what each run simulated. Worst is the worst corner, or the
+worst mismatch sample where the row asks for samples. `doc/datasheet.rst` holds every row with its
+run.
 
 | row | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
-| SFDR, 4.765625 MHz, 1.6 Vpp differential | ≥ 60 dB (stretch 66) | 91.25 dB | 80.28 dB | ss_hot | extracted core |
-| SFDR under mismatch, 4 samples | ≥ 60 dB | | 90.91 dB | tt | extracted core |
-| settling error 45 ns after the hold edge | ≤ 0.78 mV | | 0.019 mV | ss_hot | extracted core |
-| input-referred noise estimate at 125 °C | ≤ 250 µV (stretch 180) | | 219.07 µV | ff_cold | extracted core |
-| phase margin, differential loop | ≥ 55° | | 79.2° | ss_cold | extracted core |
-| phase margin, differential loop, core alone | ≥ 55° | | 78.8° | ss_cold | extracted core (core.toml) |
-| phase margin, common-mode loop | ≥ 55° | | 100.2° | ss_cold | extracted core |
-| test-mode step against +0.25, 6 mismatch samples | ≤ 2 % | | 0.41 % | ff_cold | extracted core |
+| SFDR, 4.765625 MHz, 1.6 Vpp differential | ≥ 60 dB (stretch 66) | 90.98 dB | 77.01 dB | ss_hot | extracted core |
+| SFDR under mismatch, 4 samples | ≥ 60 dB | | 90.87 dB | tt | extracted core |
+| settling error 45 ns after the hold edge | ≤ 0.78 mV | 0.023 mV | 0.322 mV | ss_hot | extracted core |
+| input-referred noise estimate at 125 °C | ≤ 250 µV (stretch 180) | 160.3 µV | 174.9 µV | ff_cold | extracted core |
+| phase margin, differential loop | ≥ 55° | 86.3° | 84.8° | ss_cold | extracted core |
+| phase margin, differential loop, core alone | ≥ 55° | | 84.7° | ss_cold | extracted core (core.toml) |
+| phase margin, common-mode loop | ≥ 55° | 100.9° | 100.1° | ss_cold | extracted core |
+| test-mode step against 0.25 (REFP − REFN), 6 mismatch samples | ≤ 2 % | | 0.38 % | ff_cold | extracted core |
 | supply power while sampling | ≤ 3.5 mW | 1.66 mW | | tt only | extracted core |
 | bias start-up after 1 µs and 100 µs ramps | ≤ 10 µs | 0 µs | 0 µs | every corner | extracted core |
-| model noise against the transistor estimate | ≤ 25 % | | | model not built | |
-| P1E lead before P1 (project row) | ≥ 200 ps | | 272.6 ps | ff_cold | extracted core as load |
-| P1 to P2 non-overlap (project row) | ≥ 300 ps | | 451.9 ps | ff_cold | extracted core as load |
-| P1S level in test mode (project row) | ≤ 10 % of VDD | | 0.084 % | ff_cold | extracted core as load |
-| bias block start-up alone (project row) | ≤ 10 µs | | 0 µs | every corner | schematic |
-| largest device voltage in the input switch (project row) | ≤ 1.98 V | | 1.964 V | ff_cold | schematic switch |
-| output common mode against VCMO (project row) | ≤ 20 mV | 11.35 mV | | tt only | extracted core |
+| model noise against the transistor estimate, 125 °C | ≤ 25 % | 0.64 % | 0.75 % | ss_hot | model against extracted core |
+| P1E lead before P1 (project row) | ≥ 200 ps | 394.9 ps | 272.6 ps | ff_cold | extracted core as load |
+| P1 to P2 non-overlap (project row) | ≥ 300 ps | 648.6 ps | 452.2 ps | ff_cold | extracted core as load |
+| P1S level in test mode (project row) | ≤ 10 % of VDD | | 0.083 % | ff_cold | extracted core as load |
+| bias block start-up alone (project row) | ≤ 10 µs | 0 µs | 0 µs | every corner | schematic |
+| largest device voltage in the input switch (project row) | ≤ 1.98 V | | 1.964 V | ff_cold | extracted core as load |
+| output common mode against VCMO (project row) | ≤ 20 mV | 12.03 mV | | tt only | extracted core |
+| Ct/Cs against 1/8 (project row) | ≤ 2 % | 0.29 % | 0.35 % | ff_cold | extracted core |
 
 The core's layout ends SIGNOFF PASS in `signoff/core.toml`: no DRC error in either deck, LVS
-matched (75 devices, 22 ports), and the planted layout fault F3 is caught by LVS. Faults F2 and F4
-are caught by their rows. The noise row misses its 180 µV stretch target at every corner, and the
-wiring of XP, XN, OUTP and OUTN misses its layout budgets (67.5 fF against 50 fF, 136 fF against
-100 fF). The run ended SIGNOFF OPEN: the model row and the parts not built yet stand in
-`signoff/pending`.
+matched, and the planted layout fault F3 is caught by LVS. Faults F1 (Cs of 8 units, caught by the
+Ct/Cs row), F2 and F4 are caught by their rows in `signoff/lerhold.toml`. Both stretch targets are
+met at every corner. The flip-around model (`python -m lerhold.model`) agrees with the transistor
+noise estimate within 0.8 % and attributes 135 µV of the 175 µV at ff_cold to the OTA in hold; the
+14-unit MIM load across the outputs was added for that reason. `signoff/pending` lists what is
+still open: the wiring of XP, XN, OUTP and OUTN misses its layout budgets (68 fF against 50 fF,
+192 fF against 100 fF), and two block budgets (OTA gain at full swing, bias supply current) are
+missed at some corners and crossings without costing a row.
 
 ![drawn core](doc/core.png)
 
