@@ -654,10 +654,9 @@ cells/lerhold_clkgen.py, and only the script is edited.
 Run times
 ---------
 
-The whole of ``.ci/run`` on commit 2f936f0, in a clean clone with an empty HOME on this 8-core
-machine, took 44 min 48 s of wall time against an aim of 30 min. signoff/core.toml took under a
+The whole of ``.ci/run`` on commit 2de31fc, in a clean clone with an empty HOME on this 8-core
+machine, took 38 min 6 s of wall time against an aim of 30 min. signoff/core.toml took about a
 minute (DRC, LVS, extraction, the loop row at four corners and fault F3), and the spec check of
-signoff/lerhold.toml took 2454 s, with faults F2 and F4 another 170 s. Two sine runs of the
-crossings shared the machine for the last 38 minutes. The longest single bench run on the
-extracted core is a sine run, about 10 min of CPU time at tt against about 4 min on the schematic
-(``signoff sim`` at tt, merged-finger netlist of the first drawn core).
+signoff/lerhold.toml took 1907 s, with faults F1, F2 and F4 another 309 s. The model bench takes
+about 15 s a corner and the ratio bench about 6 s. The longest single bench run on the extracted
+core is a sine run, 8 min 23 s at ss_hot run alone (``signoff sim ... sine --corner ss_hot --samples 0 -j 1``).
