@@ -4,6 +4,7 @@ import math
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import numpy
 
@@ -128,3 +129,24 @@ def count_units(netlist, cell, first, second):
         if len(fields) > 3 and "cap_mim" in fields[3] and set(fields[1:3]) == nets:
             count += 1
     return count
+
+
+def read_configuration(path):
+    """A signoff configuration and the files that it includes (paths from the project's root),
+    as (table, included) pairs, the named file first."""
+    found = []
+
+    def read(file, included):
+        try:
+            table = tomllib.loads(pathlib.Path(file).read_text())
+        except FileNotFoundError:
+            raise DeckError(f"{file}: missing") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DeckError(f"{file}: {error}") from None
+        found.append((table, included))
+        includes = table.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            read(ROOT / include, True)
+
+    read(path, False)
+    return found

@@ -11,9 +11,8 @@ import re
 import shlex
 import sys
 import textwrap
-import tomllib
 
-from lerhold import measure, plots, spectrum
+from lerhold import blocks, measure, plots, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "lerhold.toml"
@@ -116,21 +115,13 @@ class Figure:
 def load_config(path):
     path = pathlib.Path(path)
     corners, rows = [], []
-
-    def read(file, origin):
-        try:
-            data = tomllib.loads(file.read_text())
-        except FileNotFoundError:
-            raise DatasheetError(f"{file}: missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{file}: {error}") from None
-        includes = data.get("include", [])
-        for include in [includes] if isinstance(includes, str) else includes:
-            read(ROOT / include, "limits")
-        corners.extend(data.get("corner", []))
-        rows.extend({**row, "origin": origin} for row in data.get("spec", []))
-
-    read(path, "project")
+    try:
+        tables = blocks.read_configuration(path)
+    except blocks.DeckError as error:
+        raise DatasheetError(str(error)) from None
+    for table, included in tables:
+        corners.extend(table.get("corner", []))
+        rows.extend({**row, "origin": "limits" if included else "project"} for row in table.get("spec", []))
     if path.is_absolute() and path.is_relative_to(ROOT):
         path = path.relative_to(ROOT)
     if not corners:

@@ -131,12 +131,6 @@ class Stage:
         feedback = self.cs * (1 - self.beta)
         return 2 * self.kt * feedback / (self.c_ext * (self.c_ext + feedback))
 
-    def hold_noise(self):
-        return self.switch_noise() + self.ota_noise() + self.flip_above_band()
-
-    def total_noise(self):
-        return self.track_noise() + self.hold_noise()
-
     # settling, slewing and then the response of the same denominator
 
     def poles(self):
@@ -306,18 +300,9 @@ def bench():
 
 def corners(config):
     """Corners of a configuration and the files that it includes, as {name: (process, temp)}."""
-    import tomllib
-
     found = {}
-    pending = [pathlib.Path(config)]
-    while pending:
-        path = pending.pop()
-        if not path.is_file():
-            raise ModelError(f"{path}: no configuration")
-        data = tomllib.loads(path.read_text())
-        include = data.get("include", [])
-        pending += [pathlib.Path(name) for name in ([include] if isinstance(include, str) else include)]
-        for corner in data.get("corner", []):
+    for table, _ in blocks.read_configuration(config):
+        for corner in table.get("corner", []):
             found[corner["name"]] = (corner.get("process"), corner.get("temp"))
     if not found:
         raise ModelError(f"{config}: no corners")

@@ -211,3 +211,17 @@ def test_units_are_counted_between_two_nets(tmp_path):
     assert blocks.count_units(netlist, "lerhold_core", "XP", "SP") == 2
     with pytest.raises(blocks.DeckError):
         blocks.count_units(netlist, "lerhold_ota", "XP", "SP")
+
+
+def test_configuration_follows_its_includes(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\ntemp = 125\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+    assert model.corners(config) == {"ss_hot": ("ss", 125)}
+    config.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
+    with pytest.raises(blocks.DeckError, match="absent.toml: missing"):
+        model.corners(config)
+    config.write_text("include = \n")
+    with pytest.raises(blocks.DeckError):
+        model.corners(config)
