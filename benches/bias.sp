@@ -6,7 +6,12 @@ lerhold bias: reference current, common-mode levels and start-up from a supply r
 .param v0={vdd} ramp=1u
 
 vsupply vdd 0 pwl(0 {v0} {ramp} {vdd})
-xbias vdd 0 vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+br12l r12l 0 v = {r12} * v(vdd)
+br12lb r12lb 0 v = {1-r12} * v(vdd)
+xbias vdd 0 vbp vbpc vbnc vbn vcmo vcmi r12l r12lb lerhold_bias
 
 * the ota's gates as load, on a supply copy so that the bias current is read alone
 bsupply vdd_ota 0 v = v(vdd)

@@ -13,6 +13,10 @@ vte tedrive 0 PWL(0 0 275n 0 {275n+tedge/0.8} {vdd} 725n {vdd} {725n+tedge/0.8} 
 rte tedrive TE {rdig}
 vtsel tseldrive 0 PWL(0 0 425n 0 {425n+tedge/0.8} {vdd} 575n {vdd} {575n+tedge/0.8} 0)
 rtsel tseldrive TSEL {rdig}
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vr12 r12drive 0 {r12*vdd}
+rr12 r12drive r12 {rdig}
 
 * the whole track-and-hold is the load, so each phase drives its own switches
 vinp inp_source 0 {vcm_in}
@@ -23,7 +27,7 @@ vrefp refp_source 0 {refp}
 rrefp refp_source refp {rref}
 vrefn refn_source 0 {refn}
 rrefn refn_source refn {rref}
-x1 VDD 0 inp inn outp outn CLK TE TSEL refp refn lerhold
+x1 VDD 0 inp inn outp outn CLK TE TSEL r12 refp refn lerhold
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

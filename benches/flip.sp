@@ -13,6 +13,13 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vp2r p2r 0 {r12*vdd}
+vp2rb p2rb 0 {vdd-r12*vdd}
+vr12l r12l 0 {r12*vdd}
+vr12lb r12lb 0 {vdd-r12*vdd}
+
 * outputs forced, input plates at the same level with a small-signal drive on SP
 vforcep outp 0 {vdd/2}
 vforcen outn 0 {vdd/2}
@@ -26,8 +33,8 @@ cislandp islandp_ground 0 1e-18
 visland_metern xn islandn_ground 0
 cislandn islandn_ground 0 1e-18
 
-x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
-xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+x1 vdd vss sp sn spb snb tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b p2r p2rb r12l r12lb lerhold_core
+xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi r12l r12lb lerhold_bias
 
 .control
 * the output range, vdd/2 +- 0.4 V, in 10 mV steps; at 1 kHz Cs is 85 Mohm, so the drive

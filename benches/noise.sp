@@ -32,6 +32,17 @@ rp2t p2t_source p2t {rdig}
 vp2tb p2tb_source 0 {vdd}
 rp2tb p2tb_source p2tb {rdig}
 
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vp2r p2r_source 0 {r12*vdd}
+rp2r p2r_source p2r {rdig}
+vp2rb p2rb_source 0 {vdd-r12*vdd}
+rp2rb p2rb_source p2rb {rdig}
+vr12l r12l_source 0 {r12*vdd}
+rr12l r12l_source r12l {rdig}
+vr12lb r12lb_source 0 {vdd-r12*vdd}
+rr12lb r12lb_source r12lb {rdig}
+
 * input plates held by the input source in the track run only
 vspsource sp_source 0 {vcm_in}
 vspmeter sp_source sp_meter 0
@@ -44,9 +55,9 @@ izn xn 0 dc 0 ac 0
 btemp temp_kelvin 0 v = temper + 273.15
 rtemp temp_kelvin 0 1meg noisy=0
 
-x1 vdd vss sp sn tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
-xtest vdd vss tp tn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
-xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+x1 vdd vss sp sn spb snb tp tn xp xn outp outn vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b p2r p2rb r12l r12lb lerhold_core
+xtest vdd vss tp tn sp sn spb snb refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
+xbias vdd vss vbp vbpc vbnc vbn vcmo vcmi r12l r12lb lerhold_bias
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

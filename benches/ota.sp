@@ -7,7 +7,12 @@ lerhold ota: open-loop gain, bandwidth, slew, noise factor and current with 1.6 
 
 vota vdd_ota 0 {vdd}
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vr12l r12l 0 {r12*vdd}
+vr12lb r12lb 0 {vdd-r12*vdd}
+xbias vdd_bias 0 vbp vbpc vbnc vbn vcmo vcmi r12l r12lb lerhold_bias
 
 * inputs at the hold common mode, vcmi + beta (vcmo - vcm_in)
 vdiff vstep 0 dc 0 ac 1 pulse(0 0.5 20n {trise} {trise} 100n 200n)

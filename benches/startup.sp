@@ -25,13 +25,17 @@ vte te_source 0 0
 rte te_source te {rdig}
 vtsel tsel_source 0 0
 rtsel tsel_source tsel {rdig}
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+br12 r12_source 0 v = {r12} * v(vdd)
+rr12 r12_source r12 {rdig}
 
 binp inp_source 0 v = {vcm_in} * v(vdd) / {vdd}
 rinp inp_source inp {rsrc}
 binn inn_source 0 v = {vcm_in} * v(vdd) / {vdd}
 rinn inn_source inn {rsrc}
 
-x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold
+x1 vdd vss inp inn outp outn clk te tsel r12 refp refn lerhold
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

@@ -22,6 +22,10 @@ vte te_source 0 0
 rte te_source te {rdig}
 vtsel tsel_source 0 0
 rtsel tsel_source tsel {rdig}
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vr12 r12_source 0 {r12*vdd}
+rr12 r12_source r12 {rdig}
 
 * -0.8 V differential up to the track phase before t0, then +0.8 V
 vinp inp_source 0 pwl(0 {vcm_in-0.4} {t0-45n} {vcm_in-0.4} {t0-44n} {vcm_in+0.4})
@@ -29,7 +33,7 @@ rinp inp_source inp {rsrc}
 vinn inn_source 0 pwl(0 {vcm_in+0.4} {t0-45n} {vcm_in+0.4} {t0-44n} {vcm_in-0.4})
 rinn inn_source inn {rsrc}
 
-x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold
+x1 vdd vss inp inn outp outn clk te tsel r12 refp refn lerhold
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

@@ -26,7 +26,11 @@ rinn inn_source inn {rsrc}
 rclk clk_source clk {rdig}
 rte te_source te {rdig}
 rtsel tsel_source tsel {rdig}
-x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vr12 r12_source 0 {r12*vdd}
+rr12 r12_source r12 {rdig}
+x1 vdd vss inp inn outp outn clk te tsel r12 refp refn lerhold
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

@@ -20,6 +20,10 @@ vte te_source 0 pwl(0 0 {te_at} 0 {te_at+trise} {vdd})
 rte te_source te {rdig}
 vtsel tsel_source 0 pwl(0 0 {tsel_at} 0 {tsel_at+trise} {vdd})
 rtsel tsel_source tsel {rdig}
+* range select, the 10-bit range unless a row sets r12 = 1
+.param r12=0
+vr12 r12_source 0 {r12*vdd}
+rr12 r12_source r12 {rdig}
 
 * +0.2 V differential at the inputs, turned to -0.2 V in the first hold with TSEL high, so an
 * input switch that stays on in test mode moves the step by a sizeable part of 0.4 V
@@ -29,7 +33,7 @@ rinp inp_source inp {rsrc}
 vinn inn_source 0 pwl(0 {vcm_in-0.1} {flip_at} {vcm_in-0.1} {flip_at+1n} {vcm_in+0.1})
 rinn inn_source inn {rsrc}
 
-x1 vdd vss inp inn outp outn clk te tsel refp refn lerhold
+x1 vdd vss inp inn outp outn clk te tsel r12 refp refn lerhold
 cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 

@@ -30,7 +30,9 @@ rp1tb p1tb_source p1tb {rdig}
 * returned to vcmo for 5 ns
 csp sp 0 1.6p
 csn sn 0 1.6p
-.ic v(sp)={vdd/2+0.1} v(sn)={vdd/2-0.1}
+cspb spb 0 1.6p
+csnb snb 0 1.6p
+.ic v(sp)={vdd/2+0.1} v(sn)={vdd/2-0.1} v(spb)={vdd/2+0.1} v(snb)={vdd/2-0.1}
 
 * test capacitors of the core, two units a side
 xctp1 xp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -38,7 +40,7 @@ xctp2 xp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xctn1 xn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xctn2 xn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-x1 vdd vss tp tn sp sn refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
+x1 vdd vss tp tn sp sn spb snb refp refn vcmo p1t p1tb p2t p2tb lerhold_testnet
 
 .control
 set num_threads=1

@@ -1,14 +1,18 @@
-.subckt lerhold VDD VSS INP INN OUTP OUTN CLK TE TSEL REFP REFN
+.subckt lerhold VDD VSS INP INN OUTP OUTN CLK TE TSEL R12 REFP REFN
 
-xclkgen VDD VSS CLK TE TSEL p1e p1eb p1 p1b p1s p1sb p1t p1tb p2 p2b p2t p2tb lerhold_clkgen
+xclkgen VDD VSS CLK TE TSEL R12 p1e p1eb p1 p1b p1s p1sb p1t p1tb p2 p2b p2t p2tb p1r p1rb p2r p2rb r12l r12lb lerhold_clkgen
 
 xbootp VDD VSS p1s p1sb INP sp lerhold_boot
 xbootn VDD VSS p1s p1sb INN sn lerhold_boot
 
-xcore VDD VSS sp sn tp tn xp xn OUTP OUTN vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b lerhold_core
+* slice b of the 12-bit range
+xbootpb VDD VSS p1r p1rb INP spb lerhold_boot
+xbootnb VDD VSS p1r p1rb INN snb lerhold_boot
 
-xtestnet VDD VSS tp tn sp sn REFP REFN vcmo p1t p1tb p2t p2tb lerhold_testnet
+xcore VDD VSS sp sn spb snb tp tn xp xn OUTP OUTN vbp vbpc vbnc vbn vcmo vcmi p1e p1eb p1 p1b p2 p2b p2r p2rb r12l r12lb lerhold_core
 
-xbias VDD VSS vbp vbpc vbnc vbn vcmo vcmi lerhold_bias
+xtestnet VDD VSS tp tn sp sn spb snb REFP REFN vcmo p1t p1tb p2t p2tb lerhold_testnet
+
+xbias VDD VSS vbp vbpc vbnc vbn vcmo vcmi r12l r12lb lerhold_bias
 
 .ends

@@ -1,4 +1,4 @@
-.subckt lerhold_bias VDD VSS VBP VBPC VBNC VBN VCMO VCMI
+.subckt lerhold_bias VDD VSS VBP VBPC VBNC VBN VCMO VCMI R12L R12LB
 
 * constant-gm core, 20 uA at tt
 xpdiode pcore pcore VDD VDD sky130_fd_pr__pfet_01v8 w=22.858 l=0.5 ad=6.629 as=6.629 pd=46.296 ps=46.296

@@ -52,9 +52,12 @@ inv("drv1sb","P1S","P1SB",1.5,3)
 nand("nand1t",["P1A","TER"],"G1T",1,1)
 inv("drv1t","G1T","P1T",1,2)
 inv("drv1tb","P1T","P1TB",1.5,3)
+nand("nand1r",["P1A","TEN","R12R"],"G1R",1.5,1)
+inv("drv1r","G1R","P1R",1,2)
+inv("drv1rb","P1R","P1RB",1.5,3)
 
 label("* track phases all open")
-nand("done1",["P1B","P1SB","P1TB"],"H1",1.26,0.84)
+nand("done1",["P1B","P1SB","P1TB","P1RB"],"H1",1.68,0.84)
 inv("fb1","H1","FB1",SN,SP)
 
 label("* hold side of the non-overlap pair")
@@ -72,9 +75,12 @@ inv("drv2b","P2","P2B",6,12)
 nand("nand2t",["P2A","TER","TSELR"],"G2T",1.5,1)
 inv("drv2t","G2T","P2T",1.5,3)
 inv("drv2tb","P2T","P2TB",2,4)
+nand("nand2r",["P2A","R12R"],"G2R",2,2)
+inv("drv2r","G2R","P2R",3,6)
+inv("drv2rb","P2R","P2RB",4,8)
 
 label("* hold phases all open")
-nand("done2",["P2B","P2TB"],"H2",1.26,0.84)
+nand("done2",["P2B","P2TB","P2RB"],"H2",1.26,0.84)
 inv("fb2","H2","FB2",SN,SP)
 
 def latch(name,d,q,qb,en,enb):
@@ -95,7 +101,15 @@ latch("selslave","SELMB","SELQ","SELS","FB2","H2")
 inv("tseln","SELS","TSELN",0.42,0.84)
 inv("tselr","TSELN","TSELR",1,2)
 
-ports = "VDD VSS CLK TE TSEL P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB"
+label("* range select, taken like TE")
+latch("r12master","R12","R12M","R12MB","H2","FB2")
+latch("r12slave","R12MB","R12Q","R12S","FB2","H2")
+inv("r12n","R12S","R12N",1,2)
+inv("r12r","R12N","R12R",1,2)
+inv("r12l","R12N","R12L",1,2)
+inv("r12lb","R12L","R12LB",1,2)
+
+ports = "VDD VSS CLK TE TSEL R12 P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB P1R P1RB P2R P2RB R12L R12LB"
 text = [
     "* typed out by cells/lerhold_clkgen.py; edit the script and run it again",
     f".subckt lerhold_clkgen {ports}",

@@ -1,4 +1,4 @@
-.subckt lerhold_core VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
+.subckt lerhold_core VDD VSS SP SN SPB SNB TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B P2R P2RB R12L R12LB
 
 * amplifier and common-mode feedback
 * xp drives the inverting input, so each flip-around loop is negative
@@ -80,5 +80,91 @@ xcl11 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcl12 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcl13 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcl14 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* slice b of the 12-bit range, on islands of its own
+xcsbp1 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp2 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp3 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp4 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp5 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp6 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp7 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp8 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp9 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp10 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp11 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp12 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp13 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp14 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp15 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbp16 XPB SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+xcsbn1 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn2 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn3 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn4 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn5 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn6 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn7 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn8 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn9 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn10 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn11 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn12 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn13 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn14 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn15 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsbn16 XNB SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* range switches, islands b onto the summing nodes
+xrangep XP R12L XPB VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrangen XN R12L XNB VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* slice b parked in the 10-bit range
+xparkxp XPB R12LB VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkxn XNB R12LB VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkspn SPB R12LB VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkspp SPB R12L VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparksnn SNB R12LB VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparksnp SNB R12L VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* flip switches b
+xflpbn SPB P2R OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xflpbp SPB P2RB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=29 as=29 pd=200.58 ps=200.58
+xflnbn SNB P2R OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xflnbp SNB P2RB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=29 as=29 pd=200.58 ps=200.58
+
+* hold-noise load of the 12-bit range, joined at its centre, which sits at the output common mode
+xclbp1 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp2 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp3 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp4 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp5 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp6 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp7 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp8 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp9 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp10 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp11 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp12 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn1 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn2 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn3 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn4 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn5 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn6 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn7 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn8 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn9 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn10 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn11 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn12 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xloadn LOADP R12L LOADN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xloadp LOADP R12LB LOADN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* in the 10-bit range each half is shorted, so it holds no charge and loads nothing
+xshortpn LOADP R12LB OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshortpp LOADP R12L OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshortnn LOADN R12LB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshortnp LOADN R12L OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lerhold_core

@@ -1,4 +1,4 @@
-.subckt lerhold_testnet VDD VSS TP TN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
+.subckt lerhold_testnet VDD VSS TP TN SP SN SPB SNB REFP REFN VCMO P1T P1TB P2T P2TB
 
 * free plates at rest
 * r*ct is about 0.1 ns, so these only need to reach refp and refn well inside a phase
@@ -19,5 +19,11 @@ xspn SP P1T VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 
 xspp SP P1TB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsnn SN P1T VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsnp SN P1TB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* input plates of slice b, which the 12-bit range adds to each side
+xspbn SPB P1T VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xspbp SPB P1TB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsnbn SNB P1T VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsnbp SNB P1TB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends lerhold_testnet
