@@ -43,13 +43,17 @@ rr12l r12l_source r12l {rdig}
 vr12lb r12lb_source 0 {vdd-r12*vdd}
 rr12lb r12lb_source r12lb {rdig}
 
-* input plates held by the input source in the track run only
+* input plates held by the input source in the track run only, slice b's too in the 12-bit range
 vspsource sp_source 0 {vcm_in}
 vspmeter sp_source sp_meter 0
 rsptrack sp_meter sp 1e15 noisy=0
 vsnsource sn_source 0 {vcm_in}
 vsnmeter sn_source sn_meter 0
 rsntrack sn_meter sn 1e15 noisy=0
+vspbmeter sp_source spb_meter 0
+rspbtrack spb_meter spb 1e15 noisy=0
+vsnbmeter sn_source snb_meter 0
+rsnbtrack snb_meter snb 1e15 noisy=0
 izp 0 xp dc 0 ac 0
 izn xn 0 dc 0 ac 0
 btemp temp_kelvin 0 v = temper + 273.15
@@ -94,6 +98,8 @@ let cm_offset = abs((v(outp) + v(outn))/2 - v(vcmo))
 set cm_offset = $&cm_offset
 set kelvin = $&v(temp_kelvin)
 set vdd_level = $&v(vdd)
+let range12 = v(r12l_source)/v(vdd)
+set range12 = $&range12
 echo "noise: outputs at $&v(outp) and $&v(outn) V, vcmo at $&v(vcmo) V, $kelvin K"
 noise v(outp, outn) vrefp dec 20 1k 10g
 let hold = onoise_total
@@ -106,16 +112,23 @@ alter @vp1[dc] = $vdd_level
 alter @vp1b[dc] = 0
 alter @vp2[dc] = 0
 alter @vp2b[dc] = $vdd_level
+alter @vp2r[dc] = 0
+alter @vp2rb[dc] = $vdd_level
 alter @rsptrack[resistance] = 1m
 alter @rsntrack[resistance] = 1m
+if $range12 > 0.5
+  alter @rspbtrack[resistance] = 1m
+  alter @rsnbtrack[resistance] = 1m
+end
 alter @vrefp[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
-save v(xp) v(xn) vspmeter#branch vsnmeter#branch
+save v(xp) v(xn) vspmeter#branch vsnmeter#branch vspbmeter#branch vsnbmeter#branch
 ac lin 1 1meg 1meg
 let omega = 2*pi*1meg
 let island = imag(1/(v(xp) - v(xn)))*2/omega
-let sampling = -imag((i(vspmeter) - i(vsnmeter))/(v(xp) - v(xn)))/omega
+let plates = i(vspmeter) + i(vspbmeter) - i(vsnmeter) - i(vsnbmeter)
+let sampling = -imag(plates/(v(xp) - v(xn)))/omega
 let beta = sampling/island
 let track = sqrt(2*boltzmann*$kelvin/(beta*sampling))
 echo "noise: island $&island F, sampling capacitor $&sampling F, beta $&beta"
