@@ -92,6 +92,18 @@ ebranchn branchn 0 sn xn 1
 xbranchn branchn branchn_meter sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 vbranchn_meter branchn_meter 0 0
 
+* the same probe in series with bank b, reached on its islands inside the core, in the 12-bit range
+fzpb spb x1.xpb vzdm_meter {16*r12}
+fznb snb x1.xnb vzdm_meter {-16*r12}
+izpb 0 spb dc 0 ac 0
+iznb snb 0 dc 0 ac 0
+ebranchpb branchpb 0 spb x1.xpb 1
+xbranchpb branchpb branchpb_meter sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+vbranchpb_meter branchpb_meter 0 0
+ebranchnb branchnb 0 snb x1.xnb 1
+xbranchnb branchnb branchnb_meter sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+vbranchnb_meter branchnb_meter 0 0
+
 * common-mode probe at the cmfb output, behind the dc path
 * A replica of the cmfb at the same operating point gives the currents that its terminals would carry
 * with vzcm in series at vcmfb. The 1 kohm, 1 F filters pass the dc level and drop the ac part.
@@ -136,25 +148,36 @@ izcm 0 x1.vcmfb dc 0 ac 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcmo) v(xp) v(xn) v(vcmi) v(sp) v(sn) v(x1.vcmfb) vbranchp_meter#branch vbranchn_meter#branch vcopyc_meter#branch
+save v(outp) v(outn) v(vcmo) v(xp) v(xn) v(vcmi) v(sp) v(sn) v(spb) v(snb) v(x1.vcmfb) v(r12l_source) v(vdd) vbranchp_meter#branch vbranchn_meter#branch vbranchpb_meter#branch vbranchnb_meter#branch vcopyc_meter#branch
 op
 let cm_offset = abs((v(outp) + v(outn))/2 - v(vcmo))
 set cm_offset = $&cm_offset
+* weight of slice b in the probe, 1 in the 12-bit range
+let range12 = v(r12l_source)/v(vdd) > 0.5
+set range12 = $&range12
 echo "loop: outputs at $&v(outp) and $&v(outn) V, vcmo at $&v(vcmo) V"
 
 * differential, voltage then current
+* both slices see the same probe, so their plates are averaged
 alter @vzdm[acmag] = 1
 ac dec 20 1k 10g
-let tv = -(v(sp) - v(sn))/(v(sp) - v(sn) + 2)
+let plates = ((v(sp) - v(sn)) + $range12*(v(spb) - v(snb)))/(1 + $range12)
+let tv = -plates/(plates + 2)
 let gain = (v(outp) - v(outn))/(v(xn) - v(xp))
 alter @vzdm[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
+if $range12 > 0.5
+  alter @izpb[acmag] = 1
+  alter @iznb[acmag] = 1
+end
 ac dec 20 1k 10g
-let branch = 8*(i(vbranchp_meter) - i(vbranchn_meter))
-let ti = (1 - branch)/branch
+let branch = 8*(i(vbranchp_meter) - i(vbranchn_meter) + $range12*(i(vbranchpb_meter) - i(vbranchnb_meter)))
+let ti = (1 + $range12 - branch)/branch
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
+alter @izpb[acmag] = 0
+alter @iznb[acmag] = 0
 
 * common mode, voltage then current
 alter @vzcm[acmag] = 1
