@@ -153,7 +153,7 @@ op
 let cm_offset = abs((v(outp) + v(outn))/2 - v(vcmo))
 set cm_offset = $&cm_offset
 * weight of slice b in the probe, 1 in the 12-bit range
-let range12 = v(r12l_source)/v(vdd) > 0.5
+let range12 = v(r12l_source)/v(vdd) gt 0.5
 set range12 = $&range12
 echo "loop: outputs at $&v(outp) and $&v(outn) V, vcmo at $&v(vcmo) V"
 

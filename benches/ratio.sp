@@ -75,18 +75,21 @@ rcm cm_drive x1.vcmfb 100g
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(refp) v(refn) v(tp) v(tn) v(vcmo)
+save v(outp) v(outn) v(refp) v(refn) v(tp) v(tn) v(vcmo) v(r12l_source) v(vdd)
 
 op
 let cm_offset = abs((v(outp) + v(outn))/2 - v(vcmo))
 set cm_offset = $&cm_offset
+* design ratio 1/8, and 1/16 with slice b in the 12-bit range
+let slices = 1 + (v(r12l_source)/v(vdd) gt 0.5)
+set slices = $&slices
 echo "ratio: outputs at $&v(outp) and $&v(outn) V, vcmo at $&v(vcmo) V"
 
 ac lin 1 1k 1k
 let drive = mag(v(refp) - v(refn))
 let plates = mag(v(tp) - v(tn))
 let ratio = mag(v(outp) - v(outn))/drive
-let error_pct = 100*abs(8*ratio - 1)
+let error_pct = 100*abs(8*$slices*ratio - 1)
 echo "ratio: $&drive V between the references, $&plates V between the test plates"
 
 if $cm_offset > 0.05
@@ -94,6 +97,7 @@ if $cm_offset > 0.05
 else
   if (drive > 0.9) * (drive < 1.1)
     echo "cap_ratio = $&ratio"
+    echo "ratio_slices = $slices"
     echo "cap_ratio_err_pct = $&error_pct"
   else
     echo "ratio: the reference drive did not arrive, no figures"
