@@ -40,7 +40,7 @@ cadcn outn 0 {cadc}
 .control
 let tclk = 100n
 let tstop = 46.5 * tclk
-save v(outp) v(outn) v(refp_source) v(refn_source)
+save v(outp) v(outn) v(refp_source) v(refn_source) v(r12) v(vdd)
 tran 1n $&tstop
 let outd = v(outp) - v(outn)
 let refd = v(refp_source) - v(refn_source)
@@ -51,9 +51,13 @@ let stepped_at = 46.5 * tclk - 1n
 meas tran shorted find outd at=$&shorted_at
 meas tran stepped find outd at=$&stepped_at
 meas tran reference find refd at=$&stepped_at
+* the range at the R12 pin, which sets the design ratio
+let r12_share = v(r12)/v(vdd)
+meas tran r12_level find r12_share at=$&stepped_at
 echo "shorted $&shorted" > testmode.txt
 echo "stepped $&stepped" >> testmode.txt
 echo "reference $&reference" >> testmode.txt
+echo "r12 $&r12_level" >> testmode.txt
 .endc
 
 .end

@@ -8,7 +8,11 @@ import sys
 
 import numpy
 
+# test step over REFP - REFN in the 10-bit range, and in each range keyed by the level of R12 as a
+# share of VDD (slice b doubles Cs)
 DESIGN_RATIO = 0.25
+RANGE_RATIO = {0: DESIGN_RATIO, 1: DESIGN_RATIO / 2}
+RANGE_TOLERANCE = 0.1
 DESIGN_CURRENT = 20e-6
 WINDOW_US = 12.0
 NOT_STARTED_US = 20.0
@@ -59,12 +63,20 @@ def settle_error_mv(early, final):
     return abs(early - final) * 1e3
 
 
-def ratio_error_pct(shorted, stepped, reference):
+def design_ratio(level):
+    """Design ratio of the range that R12 selects, from its level as a share of VDD."""
+    for selected, ratio in RANGE_RATIO.items():
+        if abs(level - selected) <= RANGE_TOLERANCE:
+            return ratio
+    raise MeasureError(f"R12 sits at {level:.3g} of VDD, which selects no range")
+
+
+def ratio_error_pct(shorted, stepped, reference, design):
     """Signed test step over REFP - REFN, against the design ratio, as a magnitude."""
     if reference <= 0:
         raise MeasureError(f"REFP - REFN is {reference} V; the references are not driven")
     ratio = (stepped - shorted) / reference
-    return ratio, abs(ratio - DESIGN_RATIO) / DESIGN_RATIO * 100
+    return ratio, abs(ratio - design) / design * 100
 
 
 def start_time_us(time, current, running, t90):
@@ -97,8 +109,11 @@ def step(folder):
 
 
 def testmode(folder):
-    shorted, stepped, reference = read_values(folder / "testmode.txt", ["shorted", "stepped", "reference"])
-    ratio, error = ratio_error_pct(shorted, stepped, reference)
+    shorted, stepped, reference, level = read_values(folder / "testmode.txt",
+                                                     ["shorted", "stepped", "reference", "r12"])
+    design = design_ratio(level)
+    ratio, error = ratio_error_pct(shorted, stepped, reference, design)
+    print(f"design_ratio = {design:g}")
     print(f"ratio = {ratio:.6f}")
     print(f"ratio_err_pct = {error:.4f}")
 

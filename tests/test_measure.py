@@ -25,14 +25,34 @@ def test_settle_error_is_a_magnitude(early, final, expected):
     (0.400, 100.0),
 ])
 def test_ratio_error_is_a_magnitude_of_the_signed_step(step, expected):
-    ratio, error = measure.ratio_error_pct(0.01, 0.01 + step, 0.8)
+    ratio, error = measure.ratio_error_pct(0.01, 0.01 + step, 0.8, 0.25)
     assert ratio == pytest.approx(step / 0.8)
     assert error == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("level, step, expected", [
+    (0.0, 0.200, 0.0),
+    (0.0, 0.100, 50.0),
+    (1.0, 0.100, 0.0),
+    (1.0, 0.200, 100.0),
+    (1.0, -0.100, 200.0),
+    (0.97, 0.098, 2.0),
+    (0.03, 0.196, 2.0),
+])
+def test_design_ratio_follows_the_range(level, step, expected):
+    _, error = measure.ratio_error_pct(0.0, step, 0.8, measure.design_ratio(level))
+    assert error == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("level", [0.5, 0.2, 0.8, -0.5, 2.0])
+def test_range_between_levels_fails(level):
+    with pytest.raises(measure.MeasureError, match="selects no range"):
+        measure.design_ratio(level)
+
+
 def test_undriven_references_fail():
     with pytest.raises(measure.MeasureError):
-        measure.ratio_error_pct(0.0, 0.2, 0.0)
+        measure.ratio_error_pct(0.0, 0.2, 0.0, 0.25)
 
 
 def rising(time, at, width, level):
@@ -104,10 +124,17 @@ def test_step_figures_from_a_run_folder(tmp_path, capsys):
 
 
 def test_testmode_figures_from_a_run_folder(tmp_path, capsys):
-    (tmp_path / "testmode.txt").write_text("shorted 0.001\nstepped 0.199\nreference 0.8\n")
+    (tmp_path / "testmode.txt").write_text("shorted 0.001\nstepped 0.199\nreference 0.8\nr12 0.0003\n")
     assert measure.main(["testmode", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "ratio = 0.247500" in out and "ratio_err_pct = 1.0000" in out
+
+
+def test_testmode_figures_of_the_12_bit_range(tmp_path, capsys):
+    (tmp_path / "testmode.txt").write_text("shorted 0.001\nstepped 0.102\nreference 0.8\nr12 0.9996\n")
+    assert measure.main(["testmode", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "design_ratio = 0.125" in out and "ratio_err_pct = 1.0000" in out
 
 
 def test_startup_figures_from_a_run_folder(tmp_path, capsys):
@@ -124,7 +151,10 @@ def test_startup_figures_from_a_run_folder(tmp_path, capsys):
 @pytest.mark.parametrize("bench, name, text", [
     ("step", "settle.txt", "early 0.79\nfinal failed\n"),
     ("step", "settle.txt", "early 0.79\n"),
-    ("testmode", "testmode.txt", "shorted 0\nstepped nan\nreference 0.8\n"),
+    ("testmode", "testmode.txt", "shorted 0\nstepped nan\nreference 0.8\nr12 0\n"),
+    ("testmode", "testmode.txt", "shorted 0\nstepped 0.2\nreference 0.8\n"),
+    ("testmode", "testmode.txt", "shorted 0\nstepped 0.2\nreference 0.8\nr12 half\n"),
+    ("testmode", "testmode.txt", "shorted 0\nstepped 0.2\nreference 0.8\nr12 0.5\n"),
 ])
 def test_garbled_values_fail(tmp_path, capsys, bench, name, text):
     (tmp_path / name).write_text(text)
