@@ -12,6 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -24,11 +26,17 @@ def subcircuits(path):
 
 
 def assemble(source, header, netlist):
-    """The deck with the corner and the cells in front, and its own copies of those cells dropped."""
+    """The deck with the corner and the cells in front, and its own copies of those cells dropped.
+    The corner's parameters are repeated before .end, because ngspice keeps the last value of a
+    parameter and the deck's own defaults (r12 = 0) would otherwise stand."""
     source = pathlib.Path(source)
     lines = source.read_text().splitlines()
     if not lines:
         raise DeckError(f"{source}: empty deck")
+    try:
+        corner = [line for line in pathlib.Path(header).read_text().splitlines() if PARAM.match(line)]
+    except FileNotFoundError:
+        raise DeckError(f"{header}: no corner header") from None
     provided = subcircuits(netlist)
     body = []
     for line in lines[1:]:
@@ -43,6 +51,9 @@ def assemble(source, header, netlist):
                 continue
             line = f".include {target}"
         body.append(line)
+    ends = [index for index, line in enumerate(body) if END.match(line)]
+    at = ends[-1] if ends else len(body)
+    body[at:at] = corner
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 

@@ -174,14 +174,24 @@ class Stage:
         return 2 * linear * abs(self.step_error(window - slewing))
 
 
+def flip_resistance(branches):
+    """One R5 for flip switches in parallel, each in series with its own slice of Cs, as
+    (resistance, units) pairs. Matched to first order in s, R5 = sum(n^2 R) / (sum n)^2."""
+    if not branches or any(resistance <= 0 or units <= 0 for resistance, units in branches):
+        raise ModelError(f"flip switches {branches} are not resistances on sampling units")
+    total = sum(units for _, units in branches)
+    return sum(units ** 2 * resistance for resistance, units in branches) / total ** 2
+
+
 # the stage at one corner, from its block simulations
 
 STEP = 0.8            # full-scale differential step of the step bench, V
 WINDOW = 45e-9        # from the edge that starts hold, s
 
 
-def stage_from_blocks(ota, spectrum, flip, noise, cadc, celsius):
-    """ota, flip and noise are the figures those decks print; cadc in F."""
+def stage_from_blocks(ota, spectrum, flip, noise, cadc, celsius, r_flip=None):
+    """ota, flip and noise are the figures those decks print; cadc in F. r_flip, where given,
+    stands for the flip bench's resistance of slice A alone."""
     cs = noise["cs_pf"] * 1e-12
     island = noise["island_pf"] * 1e-12
     if not 0 < cs < island:
@@ -204,7 +214,9 @@ def stage_from_blocks(ota, spectrum, flip, noise, cadc, celsius):
 
     # C1's plates (the pair's gates, wiring, and Ct behind the reference switches) have no switch
     # of note in series; the reference switches' noise reaches the output through Ct/Cs = 1/8
-    return Stage(cs=cs, c1=c1, r_flip=flip["flip_rmid_ohm"], r_plate=0.0, gb=gb, c_ext=c_ext,
+    if r_flip is None:
+        r_flip = flip["flip_rmid_ohm"]
+    return Stage(cs=cs, c1=c1, r_flip=r_flip, r_plate=0.0, gb=gb, c_ext=c_ext,
                  temperature=kelvin(celsius), ota=spectrum, slew=slew), gm
 
 
@@ -252,7 +264,9 @@ def worst(values, largest=True):
 # the model bench, and the command line
 
 OTA_FIGURES = ["gm_ms", "fu_mhz", "sr_vus"]
-FLIP_FIGURES = ["flip_rmid_ohm", "output_load_pf", "island_load_pf"]
+FLIP_FIGURES = ["flip_rmid_ohm", "output_load_pf", "island_load_pf", "flip_slices"]
+# (resistance figure, island, input plate) of each slice; slice B joins in the 12-bit range
+SLICES = [("flip_rmid_ohm", "XP", "SP"), ("flip_b_rmid_ohm", "XPB", "SPB")]
 NOISE_FIGURES = ["vn_in_uv", "vn_track_uv", "vn_hold_uv", "cs_pf", "island_pf"]
 
 LABELS = [
@@ -289,11 +303,20 @@ def bench():
     _, noise_log = blocks.run("noise", blocks.ROOT / "benches/noise.sp", folder, header, netlist)
     noise = blocks.read_figures(noise_log, NOISE_FIGURES)
 
-    stage, gm = stage_from_blocks(ota, spectrum, flip, noise, cadc, celsius)
+    slices = flip["flip_slices"]
+    if slices not in (1, 2):
+        raise ModelError(f"the flip bench ran {slices} slices")
+    slices = SLICES[:int(slices)]
+    flip.update(blocks.read_figures(flip_log, [name for name, _, _ in slices]))
+    units = [blocks.count_units(netlist, "lerhold_core", island, plate) for _, island, plate in slices]
+    r_flip = flip_resistance([(flip[name], count) for (name, _, _), count in zip(slices, units)])
+
+    stage, gm = stage_from_blocks(ota, spectrum, flip, noise, cadc, celsius, r_flip)
     result = figures(stage, gm)
     result["transistor_uv"] = noise["vn_in_uv"]
     result["noise_err_pct"] = error_pct(result["noise_uv"], noise["vn_in_uv"])
-    result["cs_units"] = blocks.count_units(netlist, "lerhold_core", "XP", "SP")
+    result["slices"] = len(slices)
+    result["cs_units"] = sum(units)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

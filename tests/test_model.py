@@ -190,15 +190,24 @@ def test_spectrum_file_must_be_whole(tmp_path):
 def test_deck_takes_the_corner_and_drops_its_own_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lerhold_core A B\n.ends\n.subckt lerhold_bias A\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt r12=1.0\n.include models.spice\n.temp 125.0\n.param vdd=1.8\n.param r12=1.0\n")
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include cells/lerhold_core.spice\n.include cells/lerhold_ota.spice\nv1 a 0 1\n.end\n")
-    lines = blocks.assemble(deck, "/corner/header.spice", netlist).splitlines()
-    assert lines[:3] == ["title", ".include /corner/header.spice", f".include {netlist}"]
+    deck.write_text("title\n.include cells/lerhold_core.spice\n.include cells/lerhold_ota.spice\n"
+                    ".param r12=0\nv1 a 0 {r12}\n.end\n")
+    lines = blocks.assemble(deck, header, netlist).splitlines()
+    assert lines[:3] == ["title", f".include {header}", f".include {netlist}"]
     assert not any("lerhold_core.spice" in line for line in lines)
     assert f".include {blocks.ROOT / 'cells/lerhold_ota.spice'}" in lines
+    # the corner's value comes after the deck's own, and before .end
+    assert lines[-4:] == ["v1 a 0 {r12}", ".param vdd=1.8", ".param r12=1.0", ".end"]
+    assert lines.index(".param r12=0") < lines.index(".param r12=1.0")
     deck.write_text("title\n.include cells/absent.spice\n")
     with pytest.raises(blocks.DeckError, match="missing"):
-        blocks.assemble(deck, "/corner/header.spice", netlist)
+        blocks.assemble(deck, header, netlist)
+    deck.write_text("title\nv1 a 0 1\n.end\n")
+    with pytest.raises(blocks.DeckError, match="no corner header"):
+        blocks.assemble(deck, tmp_path / "absent.spice", netlist)
 
 
 def test_units_are_counted_between_two_nets(tmp_path):
@@ -225,3 +234,30 @@ def test_configuration_follows_its_includes(tmp_path):
     config.write_text("include = \n")
     with pytest.raises(blocks.DeckError):
         model.corners(config)
+
+
+def test_flip_switches_of_equal_slices():
+    assert model.flip_resistance([(150.0, 16)]) == pytest.approx(150.0)
+    assert model.flip_resistance([(150.0, 16), (150.0, 16)]) == pytest.approx(75.0)
+    # two slices of equal Cs: (R_A + R_B)/4, in either order
+    assert model.flip_resistance([(100.0, 16), (300.0, 16)]) == pytest.approx(100.0)
+    assert model.flip_resistance([(300.0, 16), (100.0, 16)]) == pytest.approx(100.0)
+    # a slice of twice the units weighs four times as much
+    assert model.flip_resistance([(90.0, 32), (360.0, 16)]) == pytest.approx((1024 * 90 + 256 * 360) / 48 ** 2)
+
+
+def test_flip_switches_against_the_parallel_branches():
+    # first-order match of two series RC branches at a frequency far below both corners
+    branches = [(120.0, 16), (250.0, 16)]
+    unit = 0.1e-12
+    s = 2j * math.pi * 1e6
+    admittance = sum(s * n * unit / (1 + s * r * n * unit) for r, n in branches)
+    total = 32 * unit
+    resistance = model.flip_resistance(branches)
+    assert (1 / admittance - 1 / (s * total)).real == pytest.approx(resistance, rel=1e-3)
+
+
+@pytest.mark.parametrize("branches", [[], [(0.0, 16)], [(150.0, 0)], [(150.0, 16), (-1.0, 16)]])
+def test_flip_switches_must_be_real(branches):
+    with pytest.raises(model.ModelError):
+        model.flip_resistance(branches)
