@@ -62,6 +62,7 @@ PORTS = {
     "CLK": ("digital input", "sampling clock, high is track and low is hold"),
     "TE": ("digital input", "test enable, active high"),
     "TSEL": ("digital input", "test step select, active high, acts only with TE high"),
+    "R12": ("digital input", "range select, high for the 12-bit range, taken at the start of the next track phase"),
     "REFP": ("analog input", "upper test reference"),
     "REFN": ("analog input", "lower test reference"),
 }

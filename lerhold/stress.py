@@ -9,7 +9,6 @@ import sys
 import numpy
 
 CELL = pathlib.Path(__file__).resolve().parent.parent / "cells" / "lerhold_boot.spice"
-SETTLE = 1e-6
 
 
 class StressError(ValueError):
@@ -57,11 +56,23 @@ def read_nodes(path):
     return data[:, 0], dict(zip(names[1:], data[:, 1:].T))
 
 
-def worst(time, nodes, mos, settle=SETTLE):
-    """Largest |Vgs|, |Vgd| or |Vds| once the output common mode has settled, with the device and pair."""
-    keep = time >= settle
+def first_edge(time, nodes):
+    """Time of the first crossing of the switch's clock CK through half the supply."""
+    for name in ("ck", "vdd"):
+        if name not in nodes:
+            raise StressError(f"no waveform for node {name}, which marks the first clock edge")
+    above = nodes["ck"] > nodes["vdd"] / 2
+    changed = numpy.nonzero(above != above[0])[0]
+    if len(changed) == 0:
+        raise StressError("the clock never switches, so there is no first edge to judge from")
+    return time[changed[0]]
+
+
+def worst(time, nodes, mos):
+    """Largest |Vgs|, |Vgd| or |Vds| from the first clock edge on, with the device and pair."""
+    keep = time >= first_edge(time, nodes)
     if keep.sum() < 2:
-        raise StressError(f"the waveform ends before {settle * 1e6:g} us")
+        raise StressError("the waveform ends at the first clock edge")
     best = (-1.0, "", "")
     for instance, drain, gate, source in mos:
         absent = [node for node in (drain, gate, source) if node not in nodes]

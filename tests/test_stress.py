@@ -20,8 +20,13 @@ def flat(value):
     return numpy.full_like(TIME, value)
 
 
+def clock(first_edge=0.1e-6):
+    return numpy.where(TIME >= first_edge, 1.8, 0.0)
+
+
 def nodes(**changes):
-    base = {name: flat(0.0) for name in ["vdd", "vss", "ck", "ckb", "in", "out", "g", "bot", "mid"]}
+    base = {name: flat(0.0) for name in ["vss", "ckb", "in", "out", "g", "bot", "mid"]}
+    base.update(vdd=flat(1.8), ck=clock())
     base.update(changes)
     return base
 
@@ -44,14 +49,25 @@ def test_worst_of_two_devices_in_either_order(first, second):
     assert instance == ("xmain" if first > second else "xdis")
 
 
-def test_spike_after_settling_counts_and_before_does_not():
+def test_spike_from_the_first_clock_edge_counts_and_before_it_does_not():
     mos = stress.devices(CELL)
-    early = flat(1.0)
-    early[10] = 2.5
-    late = flat(1.0)
-    late[150] = 2.05
-    assert stress.worst(TIME, nodes(g=early), mos)[0] == pytest.approx(1.0)
-    assert stress.worst(TIME, nodes(g=late), mos)[0] == pytest.approx(2.05)
+    before = flat(1.0)
+    before[5] = 2.5
+    at_edge = flat(1.0)
+    at_edge[10] = 2.05
+    assert stress.worst(TIME, nodes(g=before), mos)[0] == pytest.approx(1.0)
+    assert stress.worst(TIME, nodes(g=at_edge), mos)[0] == pytest.approx(2.05)
+
+
+def test_first_edge_is_either_direction():
+    assert stress.first_edge(TIME, nodes(ck=1.8 - clock(0.3e-6))) == pytest.approx(0.3e-6)
+    assert stress.first_edge(TIME, nodes(ck=clock(0.5e-6))) == pytest.approx(0.5e-6)
+
+
+def test_clock_that_never_switches_fails():
+    mos = stress.devices(CELL)
+    with pytest.raises(stress.StressError, match="never switches"):
+        stress.worst(TIME, nodes(ck=flat(0.0)), mos)
 
 
 def test_missing_node_fails():
@@ -59,6 +75,10 @@ def test_missing_node_fails():
     partial = nodes()
     del partial["mid"]
     with pytest.raises(stress.StressError, match="mid"):
+        stress.worst(TIME, partial, mos)
+    partial = nodes()
+    del partial["ck"]
+    with pytest.raises(stress.StressError, match="ck"):
         stress.worst(TIME, partial, mos)
 
 
