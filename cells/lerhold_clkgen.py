@@ -1,4 +1,4 @@
-"""Types out cells/lerhold_clkgen.spice: static CMOS gates, the non-overlap pair and the TE/TSEL latches."""
+"""Types out cells/lerhold_clkgen.spice: static CMOS gates, the non-overlap pair and the TE, TSEL and R12 latches."""
 
 import pathlib
 
@@ -50,8 +50,9 @@ nand("nand1s",["P1A","TEN"],"G1S",1,1)
 inv("drv1s","G1S","P1S",1,2)
 inv("drv1sb","P1S","P1SB",1.5,3)
 nand("nand1t",["P1A","TER"],"G1T",1,1)
-inv("drv1t","G1T","P1T",1,2)
-inv("drv1tb","P1T","P1TB",1.5,3)
+lines.append("* the test switches of both slices put about 0.5 pF on P1TB, which the done gate waits for")
+inv("drv1t","G1T","P1T",3,6)
+inv("drv1tb","P1T","P1TB",6,12)
 nand("nand1r",["P1A","TEN","R12R"],"G1R",1.5,1)
 inv("drv1r","G1R","P1R",1,2)
 inv("drv1rb","P1R","P1RB",1.5,3)
