@@ -91,6 +91,23 @@ Output common mode 10 mV low
    tt on the circuit of commit ea7f8f9 read 9.3 to 10.6 mV over the 128 hold ends, and the ``.ci/run``
    of that commit read 10.6 mV at most. The project row output_cm holds it within 20 mV.
 
+Outputs at a rail after a clock stop
+   The switched-capacitor CMFB gives VCMFB no DC path, so with the clock stopped in hold the
+   outputs drifted to a rail, and after the clock started the refresh capacitors took about 13
+   cycles to bring the common mode back. At ff, 1.98 V and 125 °C each track edge meanwhile kicked
+   SP above VDD (stress bench, 2.064 V). A continuous-time common-mode pair on each output, always
+   on, brought the first valid hold to the third or fourth, but its drive falls with the
+   differential swing, so it moved the common mode with the signal: the sine bench at ss_cold
+   read 25.5 mV of common-mode error and 84.1 dB SFDR against 18.0 mV and 89.4 dB without it
+   (schematic). The pairs now run only while a stopped-clock detector sees no track phase for
+   about a microsecond.
+
+Long devices with no operating point
+   The detector's sink first had L = 20 µm and the pairs' tails L = 12 µm, both at W = 0.42 µm.
+   With them the operating point of every whole-circuit bench failed at ss_cold and ss_hot, with
+   NaN on every node after gmin and source stepping. Two sinks of L = 8 µm in series and tails of
+   L = 8 µm converge at every corner (step bench, schematic).
+
 Testbenches
 -----------
 
