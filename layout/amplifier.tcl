@@ -1,34 +1,6 @@
 namespace eval amp {
+    namespace path ::draw
     variable level_pitch 0.50
-    variable transform {1 0 1 0}
-}
-
-proc amp::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-# every shape goes through the current transform {ax bx ay by}, X = ax x + bx
-proc amp::rect {layer x1 y1 x2 y2} {
-    variable transform
-    lassign $transform ax bx ay by
-    set u1 [expr {$ax * $x1 + $bx}]
-    set u2 [expr {$ax * $x2 + $bx}]
-    set v1 [expr {$ay * $y1 + $by}]
-    set v2 [expr {$ay * $y2 + $by}]
-    if {$u1 > $u2} {lassign [list $u1 $u2] u2 u1}
-    if {$v1 > $v2} {lassign [list $v1 $v2] v2 v1}
-    box values [grid $u1] [grid $v1] [grid $u2] [grid $v2]
-    magic::paint $layer
-}
-
-proc amp::within {ax bx ay by body} {
-    variable transform
-    set saved $transform
-    lassign $transform cx dx cy dy
-    set transform [list [expr {$cx * $ax}] [expr {$cx * $bx + $dx}] [expr {$cy * $ay}] [expr {$cy * $by + $dy}]]
-    catch {uplevel 1 $body} result options
-    set transform $saved
-    return -options $options $result
 }
 
 # mos row
@@ -235,21 +207,15 @@ proc amp::mim {x y} {
 # vias with their metal enclosures
 
 proc amp::via1 {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect via1 $x1 $y1 $x2 $y2
+    via via1 $x1 $y1 $x2 $y2 0.03
 }
 
 proc amp::via2 {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.045}] [expr {$y1 - 0.045}] [expr {$x2 + 0.045}] [expr {$y2 + 0.045}]
-    rect m3 [expr {$x1 - 0.045}] [expr {$y1 - 0.045}] [expr {$x2 + 0.045}] [expr {$y2 + 0.045}]
-    rect via2 $x1 $y1 $x2 $y2
+    via via2 $x1 $y1 $x2 $y2 0.045
 }
 
 proc amp::via3 {x1 y1 x2 y2} {
-    rect m3 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect m4 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect via3 $x1 $y1 $x2 $y2
+    via via3 $x1 $y1 $x2 $y2 0.06
 }
 
 # bare via1 where a metal1 strap crosses a metal2 line
@@ -497,8 +463,7 @@ proc amp::cmfb_half {} {
 }
 
 proc amp::draw {x0 ytop} {
-    variable transform
-    set transform [list 1 $x0 1 $ytop]
+    set draw::transform [list 1 $x0 1 $ytop]
     set width 124.6
     set height 60.0
     set xc [expr {$width / 2.0}]
@@ -633,7 +598,7 @@ proc amp::draw {x0 ytop} {
 proc draw_amplifier {x0 ytop} {
     units microns
     catch {amp::draw $x0 $ytop} result options
-    set amp::transform {1 0 1 0}
+    set draw::transform {1 0 1 0}
     units microns
     return -options $options $result
 }

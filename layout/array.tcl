@@ -1,4 +1,6 @@
 namespace eval arr {
+    namespace path ::draw
+
     # unit assignment, top row first: P Cs+, N Cs-, S Ct+, T Ct-, D dummy
     # cs+ and cs- sit in crossed halves rather than alternate columns, so that every
     # unit reaches its own summing-node track without a metal5 bridge over the other
@@ -10,8 +12,6 @@ namespace eval arr {
         DPPPPPPPPSTNNNNNNNND
         DDDDDDDDDDDDDDDDDDDD
     }
-
-    variable origin {0 0}
 
     # array grid
     variable unit 7.0
@@ -43,38 +43,6 @@ namespace eval arr {
     }
     variable array_floor 39.3
     variable channel 8.0
-}
-
-proc arr::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc arr::rect {layer x1 y1 x2 y2} {
-    variable origin
-    lassign $origin x0 y0
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values [grid [expr {$x0 + $x1}]]um [grid [expr {$y0 + $y1}]]um \
-        [grid [expr {$x0 + $x2}]]um [grid [expr {$y0 + $y2}]]um
-    paint $layer
-}
-
-# metals first, then the cut layer over the given box
-proc arr::via {kind x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    switch $kind {
-        mcon {set layers {m1} ; set grow 0.06}
-        via1 {set layers {m1 m2} ; set grow 0.06}
-        via2 {set layers {m2 m3} ; set grow 0.06}
-        via3 {set layers {m3 m4} ; set grow 0.06}
-        via4 {set layers {m4 m5} ; set grow 0.2}
-    }
-    foreach layer $layers {
-        set g [expr {$layer eq "m4" && $kind eq "via4" ? 0.0 : $grow}]
-        rect $layer [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
-    }
-    rect $kind $x1 $y1 $x2 $y2
 }
 
 proc arr::line_y {name} {
@@ -292,9 +260,8 @@ proc arr::make_cell {name device parameters} {
 
 # places a device cell centred on cx with its outline on the device floor; returns its centre y
 proc arr::place {cell instance cx} {
-    variable origin
     variable device_floor
-    lassign $origin x0 y0
+    lassign $draw::transform - x0 - y0
     box values 0 0 0 0
     getcell $cell
     identify $instance
@@ -461,7 +428,7 @@ proc draw_array {x0 y0} {
     set saved_snap [snap]
     snap internal
     units microns
-    set arr::origin [list $x0 $y0]
+    set draw::transform [list 1 $x0 1 $y0]
     set arr::pins [dict create]
 
     set xc [arr::centre]
@@ -503,36 +470,36 @@ proc draw_array {x0 y0} {
             dict set extent $track$side [expr {$xc + $side * $reach}]
         }
     }
-    arr::rect m4 [dict get $extent L-1] $l1 [expr {$xc - 0.4}] $l2
-    arr::rect m4 [dict get $extent U-1] $u1 [expr {$xc - 2.0}] $u2
-    arr::rect m4 $xc $l1 [dict get $extent L1] $l2
-    arr::rect m4 [expr {$xc - 1.6}] $u1 [dict get $extent U1] $u2
+    draw::rect m4 [dict get $extent L-1] $l1 [expr {$xc - 0.4}] $l2
+    draw::rect m4 [dict get $extent U-1] $u1 [expr {$xc - 2.0}] $u2
+    draw::rect m4 $xc $l1 [dict get $extent L1] $l2
+    draw::rect m4 [expr {$xc - 1.6}] $u1 [dict get $extent U1] $u2
 
     # XP crosses on metal4, XN over it on metal5
     lassign [arr::level L_pad] lp1 lp2
     lassign [arr::level U_pad] up1 up2
-    arr::rect m4 [expr {$xc - 1.6}] $l1 [expr {$xc - 0.4}] $u2
-    arr::via via4 [expr {$xc - 3.2}] $up1 [expr {$xc - 2.0}] $up2
-    arr::via via4 $xc $lp1 [expr {$xc + 1.2}] $lp2
-    arr::rect m5 [expr {$xc - 3.4}] $m1 [expr {$xc - 1.8}] [expr {$up2 + 0.2}]
-    arr::rect m5 [expr {$xc - 3.4}] $m1 [expr {$xc + 1.4}] $m2
-    arr::rect m5 [expr {$xc - 0.2}] [expr {$lp1 - 0.2}] [expr {$xc + 1.4}] $m2
+    draw::rect m4 [expr {$xc - 1.6}] $l1 [expr {$xc - 0.4}] $u2
+    draw::via via4 [expr {$xc - 3.2}] $up1 [expr {$xc - 2.0}] $up2
+    draw::via via4 $xc $lp1 [expr {$xc + 1.2}] $lp2
+    draw::rect m5 [expr {$xc - 3.4}] $m1 [expr {$xc - 1.8}] [expr {$up2 + 0.2}]
+    draw::rect m5 [expr {$xc - 3.4}] $m1 [expr {$xc + 1.4}] $m2
+    draw::rect m5 [expr {$xc - 0.2}] [expr {$lp1 - 0.2}] [expr {$xc + 1.4}] $m2
 
     # plate buses, SP and SN swapped at the centre line the same way
     lassign [arr::bus_y A] a1 a2
     lassign [arr::bus_y B] b1 b2
     set left [expr {$arr::margin - 0.2}]
     set right [expr {$width - $left}]
-    arr::rect m3 $left $b1 [expr {$xc - 1.0}] $b2
-    arr::rect m3 $left $a1 [expr {$xc + 0.6}] $a2
-    arr::rect m3 [expr {$xc - 0.6}] $b1 [expr {$xc + 0.6}] $a2
-    arr::rect m3 [expr {$xc - 0.6}] $b1 $right $b2
-    arr::rect m3 [expr {$xc + 1.0}] $a1 $right $a2
-    arr::rect m2 [expr {$xc - 3.0}] $b1 [expr {$xc - 1.1}] [expr {$a1 - 0.1}]
-    arr::rect m2 [expr {$xc - 3.0}] [expr {$b2 + 0.1}] [expr {$xc + 3.0}] [expr {$a1 - 0.1}]
-    arr::rect m2 [expr {$xc + 1.1}] [expr {$b2 + 0.1}] [expr {$xc + 3.0}] $a2
-    arr::via via2 [expr {$xc - 2.9}] [expr {$b1 + 0.1}] [expr {$xc - 1.2}] [expr {$b2 - 0.1}]
-    arr::via via2 [expr {$xc + 1.2}] [expr {$a1 + 0.1}] [expr {$xc + 2.9}] [expr {$a2 - 0.1}]
+    draw::rect m3 $left $b1 [expr {$xc - 1.0}] $b2
+    draw::rect m3 $left $a1 [expr {$xc + 0.6}] $a2
+    draw::rect m3 [expr {$xc - 0.6}] $b1 [expr {$xc + 0.6}] $a2
+    draw::rect m3 [expr {$xc - 0.6}] $b1 $right $b2
+    draw::rect m3 [expr {$xc + 1.0}] $a1 $right $a2
+    draw::rect m2 [expr {$xc - 3.0}] $b1 [expr {$xc - 1.1}] [expr {$a1 - 0.1}]
+    draw::rect m2 [expr {$xc - 3.0}] [expr {$b2 + 0.1}] [expr {$xc + 3.0}] [expr {$a1 - 0.1}]
+    draw::rect m2 [expr {$xc + 1.1}] [expr {$b2 + 0.1}] [expr {$xc + 3.0}] $a2
+    draw::via via2 [expr {$xc - 2.9}] [expr {$b1 + 0.1}] [expr {$xc - 1.2}] [expr {$b2 - 0.1}]
+    draw::via via2 [expr {$xc + 1.2}] [expr {$a1 + 0.1}] [expr {$xc + 2.9}] [expr {$a2 - 0.1}]
     set bus_of {
         SP,-1 B SP,1 A SN,-1 A SN,1 B
         TP,-1 TP TP,1 TP TN,-1 TN TN,1 TN VSS,-1 VSS VSS,1 VSS
@@ -546,37 +513,37 @@ proc draw_array {x0 y0} {
         set bus [dict get $bus_of $net,$side]
         lassign [arr::bus_y $bus] y1 y2
         set n1 [expr {($s1 + $s2) / 2.0 - 0.5}]
-        arr::rect m2 $s1 $y1 $s2 $y2
-        arr::rect m2 $n1 $y2 [expr {$n1 + 1.0}] $band_top
-        arr::rect m2 $s1 $band_top $s2 $top
-        arr::via via2 [expr {$s1 + 0.1}] [expr {$y1 + 0.1}] [expr {$s2 - 0.1}] [expr {$y2 - 0.1}]
+        draw::rect m2 $s1 $y1 $s2 $y2
+        draw::rect m2 $n1 $y2 [expr {$n1 + 1.0}] $band_top
+        draw::rect m2 $s1 $band_top $s2 $top
+        draw::via via2 [expr {$s1 + 0.1}] [expr {$y1 + 0.1}] [expr {$s2 - 0.1}] [expr {$y2 - 0.1}]
         dict lappend bus_reach $bus $s1 $s2
     }
     foreach bus {TP TN} {
         if {[dict exists $bus_reach $bus]} {
             lassign [arr::bus_y $bus] y1 y2
             set xs [dict get $bus_reach $bus]
-            arr::rect m3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y2
+            draw::rect m3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y2
         }
     }
 
     # VSS bus to the dummy ring and the VSS rail
     lassign [arr::bus_y VSS] v1 v2
     lassign [arr::plate 0] ring_bottom -
-    arr::rect m3 1.0 $v1 [expr {$width - 1.0}] $v2
+    draw::rect m3 1.0 $v1 [expr {$width - 1.0}] $v2
     foreach column {0 19} {
         set xl [arr::column_x $column]
-        arr::rect m3 [expr {$xl - 0.2}] $v1 [expr {$xl + 7.2}] $ring_bottom
+        draw::rect m3 [expr {$xl - 0.2}] $v1 [expr {$xl + 7.2}] $ring_bottom
     }
     foreach column {9 10} {
         set xl [arr::column_x $column]
-        arr::rect m3 [expr {$xl + 2.5}] $v1 [expr {$xl + 4.5}] $ring_bottom
+        draw::rect m3 [expr {$xl + 2.5}] $v1 [expr {$xl + 4.5}] $ring_bottom
     }
     lassign [arr::line_y VSS] r1 r2
     foreach x [list 2.0 [expr {$width - 2.5}]] {
-        arr::rect m2 [expr {$x - 1.0}] $r1 [expr {$x + 1.0}] $v2
-        arr::via via2 [expr {$x - 0.9}] [expr {$v1 + 0.1}] [expr {$x + 0.9}] [expr {$v2 - 0.1}]
-        arr::via via2 [expr {$x - 0.9}] [expr {$r1 + 0.1}] [expr {$x + 0.9}] [expr {$r2 - 0.1}]
+        draw::rect m2 [expr {$x - 1.0}] $r1 [expr {$x + 1.0}] $v2
+        draw::via via2 [expr {$x - 0.9}] [expr {$v1 + 0.1}] [expr {$x + 0.9}] [expr {$v2 - 0.1}]
+        draw::via via2 [expr {$x - 0.9}] [expr {$r1 + 0.1}] [expr {$x + 0.9}] [expr {$r2 - 0.1}]
     }
 
     # device cells
@@ -619,8 +586,8 @@ proc draw_array {x0 y0} {
         lassign [arr::line_y VCMI] o1 o2
         set a [expr {[lindex $xs 0] - 0.13}]
         set b [expr {[lindex $xs end] + 0.13}]
-        arr::rect m2 $a $o1 $b [expr {$cy - 0.34}]
-        arr::via via2 [expr {$a + 0.1}] [expr {$o1 + 0.1}] [expr {$b - 0.1}] [expr {$o2 - 0.1}]
+        draw::rect m2 $a $o1 $b [expr {$cy - 0.34}]
+        draw::via via2 [expr {$a + 0.1}] [expr {$o1 + 0.1}] [expr {$b - 0.1}] [expr {$o2 - 0.1}]
 
         # drain stripe to the corridor and the stub
         set xd [lindex [dict get $e stripes] 1]
@@ -628,12 +595,12 @@ proc draw_array {x0 y0} {
         set y1 [expr {$cy + 1.1}]
         set y2 [expr {$cy + 2.1}]
         arr::stripe_via $xd [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
-        arr::rect m2 [expr {$xd + $side * 0.19}] $y1 $xk $y2
+        draw::rect m2 [expr {$xd + $side * 0.19}] $y1 $xk $y2
         arr::stub $net $xk 0.6 $y2
-        arr::via via2 [expr {$xk - 0.24}] [expr {$y1 + 0.05}] [expr {$xk + 0.24}] [expr {$y2 - 0.05}]
-        arr::rect m3 [expr {$xk - 0.3}] $y1 [expr {$xk + 0.3}] [expr {$y2 + 1.0}]
-        arr::via via3 [expr {$xk - 0.24}] [expr {$y2 + 0.1}] [expr {$xk + 0.24}] [expr {$y2 + 0.9}]
-        arr::rect m4 [expr {$xk - 0.3}] [expr {$y2 + 0.04}] [expr {$xk + 0.3}] $l2
+        draw::via via2 [expr {$xk - 0.24}] [expr {$y1 + 0.05}] [expr {$xk + 0.24}] [expr {$y2 - 0.05}]
+        draw::rect m3 [expr {$xk - 0.3}] $y1 [expr {$xk + 0.3}] [expr {$y2 + 1.0}]
+        draw::via via3 [expr {$xk - 0.24}] [expr {$y2 + 0.1}] [expr {$xk + 0.24}] [expr {$y2 + 0.9}]
+        draw::rect m4 [expr {$xk - 0.3}] [expr {$y2 + 0.04}] [expr {$xk + 0.3}] $l2
     }
 
     # output reset between the halves
@@ -668,11 +635,11 @@ proc draw_array {x0 y0} {
         lassign $range a b
         lassign [arr::line_y $line] r1 r2
         if {$line eq "VSS"} {
-            arr::rect m3 $a $r1 [expr {$width + $b}] $r2
+            draw::rect m3 $a $r1 [expr {$width + $b}] $r2
         } elseif {$line eq "VDD"} {
-            arr::rect m3 $a $r1 [expr {$xc + $b}] $r2
+            draw::rect m3 $a $r1 [expr {$xc + $b}] $r2
         } else {
-            arr::rect m3 [expr {$xc + $a}] $r1 [expr {$xc + $b}] $r2
+            draw::rect m3 [expr {$xc + $a}] $r1 [expr {$xc + $b}] $r2
         }
     }
 
@@ -689,14 +656,15 @@ proc draw_array {x0 y0} {
         set x [expr {$xc + $side * ($net in {SP SN} ? 26.2 : 6.0)}]
         lassign [arr::bus_y $bus] y1 y2
         arr::stub $net $x 0.6 $y2
-        arr::via via2 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y2 - 0.1}]
+        draw::via via2 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y2 - 0.1}]
     }
 
     set pins [dict create]
     dict for {net x} $arr::pins {
-        dict set pins $net [arr::grid [expr {$x0 + $x}]]
+        dict set pins $net [draw::grid [expr {$x0 + $x}]]
     }
+    set draw::transform {1 0 1 0}
     snap $saved_snap
     units microns
-    return [dict create width [arr::grid $width] height [arr::grid $height] pins $pins]
+    return [dict create width [draw::grid $width] height [draw::grid $height] pins $pins]
 }

@@ -2,6 +2,7 @@
 # Run from build/layout (make layout).
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 source [file join $here array.tcl]
 source [file join $here amplifier.tcl]
 source [file join $here load.tcl]
@@ -9,22 +10,6 @@ source [file join $here load.tcl]
 load lerhold_core
 units microns
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via stack centred on (x, y), cuts from metal2/metal3 (via2) or metal3/metal4 (via3)
-proc via {kind x y} {
-    set half [expr {$kind eq "via2" ? 0.2 : 0.25}]
-    units internal
-    set scale 200.0
-    box values [expr {round(($x - $half) * $scale)}] [expr {round(($y - $half) * $scale)}] \
-        [expr {round(($x + $half) * $scale)}] [expr {round(($y + $half) * $scale)}]
-    sky130::${kind}_draw
-    units microns
-}
 
 # channel tracks for the nets that both sections carry, array side first; supplies wide.
 # XP and XN sit next to the amplifier, behind VSS from the outputs and clocks.
@@ -72,20 +57,20 @@ dict for {net x} $array_pins {
     if {$net ni $tracks} continue
     set half [expr {[track_width $net] / 2.0}]
     set ty [dict get $track_y $net]
-    rect metal2 [expr {$x - $half}] [expr {$ty - 0.4}] [expr {$x + $half}] $channel_top
-    via via2 $x $ty
+    draw::rect metal2 [expr {$x - $half}] [expr {$ty - 0.4}] [expr {$x + $half}] $channel_top
+    draw::via_at via2 $x $ty 0.2
     dict lappend span $net $x
 }
 dict for {net x} $amp_pins {
     if {$net ni $tracks} continue
     set half [expr {[track_width $net] / 2.0}]
     set ty [dict get $track_y $net]
-    rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] 0.6
-    via via2 $x 0.4
-    rect metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 0.9
-    via via3 $x 0.45
-    rect metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$ty + 0.4}]
-    via via3 $x $ty
+    draw::rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] 0.6
+    draw::via_at via2 $x 0.4 0.2
+    draw::rect metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 0.9
+    draw::via_at via3 $x 0.45 0.25
+    draw::rect metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$ty + 0.4}]
+    draw::via_at via3 $x $ty 0.25
     dict lappend span $net $x
 }
 
@@ -95,7 +80,7 @@ set xc [expr {[dict get $amplifier width] / 2.0}]
 set load [draw_load $xc [expr {$xc + 0.4}] 0.0 $track_y]
 dict for {net xs} $load {
     foreach x $xs {
-        via via3 $x [dict get $track_y $net]
+        draw::via_at via3 $x [dict get $track_y $net] 0.25
         dict lappend span $net $x
     }
 }
@@ -110,7 +95,7 @@ foreach net {VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E
         set xs [dict get $span $net]
         set left [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-        rect metal3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
+        draw::rect metal3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
         box values $left [expr {$ty - $half}] [expr {$left + 0.6}] [expr {$ty + $half}]
         label $net c metal3
     } elseif {[dict exists $array_pins $net]} {
@@ -123,7 +108,7 @@ foreach net {VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E
         label $net c metal2
     } else {
         # P1EB has no device in the core; its port is a lone pad at the channel's left end
-        rect metal2 -4.0 $gap -3.4 [expr {$gap + 2.0}]
+        draw::rect metal2 -4.0 $gap -3.4 [expr {$gap + 2.0}]
         box values -4.0 $gap -3.4 [expr {$gap + 2.0}]
         label $net c metal2
     }

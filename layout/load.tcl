@@ -1,4 +1,6 @@
 namespace eval load {
+    namespace path ::draw
+
     variable unit 7.0
     variable pitch 8.6
     variable count 7
@@ -7,24 +9,6 @@ namespace eval load {
     variable inner_bus {0.0 1.0}
     variable capm {1.3 8.3}
     variable outer_bus {8.6 9.6}
-
-    # x = a u + b
-    variable transform {1 0}
-}
-
-proc load::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc load::rect {layer u1 y1 u2 y2} {
-    variable transform
-    lassign $transform a b
-    set x1 [expr {$a * $u1 + $b}]
-    set x2 [expr {$a * $u2 + $b}]
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    magic::paint $layer
 }
 
 # one unit with its capm top edge at yt. The plate widens to 0.8 um under the bus of
@@ -81,15 +65,15 @@ proc draw_load {xc edge ytop tops} {
 
     # the right column is the left one mirrored, with the outputs swapped
     foreach {side outer inner} {-1 OUTP OUTN 1 OUTN OUTP} {
-        set load::transform [list $side [expr {$xc + $side * $edge}]]
+        set draw::transform [list $side [expr {$xc + $side * $edge}] 1 0]
         load::column $ytop [expr {[dict get $tops $outer] + 0.4}] [expr {[dict get $tops $inner] + 0.4}]
         foreach net [list $outer $inner] range [list $load::outer_bus $load::inner_bus] {
             lassign $range u1 u2
-            dict lappend buses $net [load::grid [expr {$xc + $side * ($edge + ($u1 + $u2) / 2.0)}]]
+            dict lappend buses $net [draw::grid [expr {$xc + $side * ($edge + ($u1 + $u2) / 2.0)}]]
         }
     }
 
-    set load::transform {1 0}
+    set draw::transform {1 0 1 0}
     snap $saved_snap
     units microns
     return $buses
