@@ -3,7 +3,6 @@ namespace eval load {
 
     variable unit 7.0
     variable pitch 8.6
-    variable count 7
 
     # across a column, outward from the amplifier
     variable inner_bus {0.0 1.0}
@@ -39,14 +38,14 @@ proc load::unit {yt top_outer} {
     rect m4 $reach [expr {$cy - 0.3}] $pad [expr {$cy + 0.3}]
 }
 
-proc load::column {ytop outer_top inner_top} {
+# a column of units, alternating their plates or all with the top plate on the outer bus
+proc load::column {ytop outer_top inner_top {count 7} {alternate 1}} {
     variable unit
     variable pitch
-    variable count
     variable inner_bus
     variable outer_bus
     for {set k 0} {$k < $count} {incr k} {
-        unit [expr {$ytop - $k * $pitch}] [expr {$k % 2 == 0}]
+        unit [expr {$ytop - $k * $pitch}] [expr {!$alternate || $k % 2 == 0}]
     }
     set bottom [expr {$ytop - ($count - 1) * $pitch - $unit}]
     lassign $outer_bus u1 u2
@@ -73,6 +72,30 @@ proc draw_load {xc edge ytop tops} {
         }
     }
 
+    set draw::transform {1 0 1 0}
+    snap $saved_snap
+    units microns
+    return $buses
+}
+
+# the 12-bit range's load, outside the first: columns of units with their bottom plates on
+# the output (inner bus) and their top plates on the load's half (outer bus), LOADP on the
+# OUTP side. edges lists the inner bus edge of each column from the centre line.
+proc draw_range_load {xc edges ytop count tops} {
+    set saved_snap [snap]
+    snap internal
+    units microns
+    set buses [dict create]
+    foreach {side outer inner} {-1 LOADP OUTP 1 LOADN OUTN} {
+        foreach edge $edges {
+            set draw::transform [list $side [expr {$xc + $side * $edge}] 1 0]
+            load::column $ytop [expr {[dict get $tops $outer] + 0.4}] [expr {[dict get $tops $inner] + 0.4}] $count 0
+            foreach net [list $outer $inner] range [list $load::outer_bus $load::inner_bus] {
+                lassign $range u1 u2
+                dict lappend buses $net [draw::grid [expr {$xc + $side * ($edge + ($u1 + $u2) / 2.0)}]]
+            }
+        }
+    }
     set draw::transform {1 0 1 0}
     snap $saved_snap
     units microns
