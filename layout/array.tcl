@@ -24,28 +24,34 @@ namespace eval arr {
     variable columns 20
     variable rows 6
 
-    # capm gaps between rows, bottom first. Each row's plate extends 0.8 um on its wide
-    # side for the strap vias, and its top-plate contacts sit on the other side.
-    variable gaps {4.0 2.8 8.0 2.8 4.0}
-    variable wide_side {-1 1 -1 1 -1 1}
+    # capm gaps between rows, bottom first. Each row's plate extends 0.8 um on its wide side
+    # for the strap vias, and its top-plate contacts face the channel of its track.
+    variable gaps {4.0 2.2 8.0 2.2 4.0}
+    variable wide_side {-1 -1 -1 1 1 1}
+    variable contact_side {-1 -1 1 -1 1 1}
 
-    # strap lanes in a unit, from its outer edge; the row of each lane; the bus of each row
-    variable lanes {0.3 2.05 3.75 5.5}
+    # strap lanes in a unit, from its outer edge; slice B's rows share the middle lane,
+    # the top row strapping up and the others down; the bus of each row
+    variable lanes {0.3 2.9 5.5}
     variable lane_width 1.2
-    variable lane_of {1 1 2 0 3 3 4 2}
-    variable bus_of_row {1 C 2 B 3 A 4 D}
+    variable lane_of {1 1 2 0 3 2 4 1}
+    variable bus_of_row {1 C 2 B 3 A 4 E}
 
     # horizontal metal3 lines below the devices and buses above them, bottom first:
-    # name, height, space above
+    # name, height, space above. The halves of the 12-bit load sit on either side of the
+    # outputs, each next to its own output, because in the 10-bit range each follows its
+    # output and a capacitor between them counts twice on each.
     variable line_stack {
         VSS 1.5 0.4  VDD 1.5 0.4  P2RB 0.6 0.4  P2R 0.6 0.4  P2B 0.6 0.4  P2 0.6 0.4
         R12LB 0.6 0.4  R12L 0.6 0.4  P1E 0.6 0.4  VCMI 0.6 0.4  LOCAL 0.6 0.4
-        LOADN 0.6 0.4  LOADP 0.6 0.4  OUTN 2.0 0.4  OUTP 2.0 0.6
+        LOADN 0.6 0.4  OUTN 2.0 0.4  OUTP 2.0 0.4  LOADP 0.6 0.6
     }
     variable bus_stack {
-        B 4.0 1.5  A 4.0 0.4  C 3.0 1.5  D 2.5 0.4  XNB 0.6 0.4  VSS 1.5 0.4
-        XPB 0.6 1.2  TN 1.2 0.4  TP 1.2 1.2
+        B 4.0 1.5  A 4.0 1.2  XNB 0.6 0.6  XPB 0.6 0.6  C 2.0 0.4  VSS 1.5 0.4
+        TN 1.2 0.4  TP 1.2 1.2
     }
+    # plate buses of the top row of slice B, above the ring
+    variable top_stack {E 2.0 1.5 F 2.0 0.0}
     variable lines_floor 2.4
     variable device_height 8.1
     variable device_gap 1.4
@@ -64,6 +70,7 @@ proc arr::stack {y items} {
 proc arr::setup {} {
     variable line_stack
     variable bus_stack
+    variable top_stack
     variable lines_floor
     variable device_height
     variable device_gap
@@ -75,6 +82,9 @@ proc arr::setup {} {
     lassign [stack [expr {$device_floor + $device_height + $device_gap}] $bus_stack] buses top
     # the last space above TP is the 1.2 um from the ring's plates
     set array_floor [expr {$top + 0.8}]
+    lassign [plate 5] - ring_top
+    lassign [stack [expr {$ring_top + 1.2}] $top_stack] upper -
+    set buses [dict merge $buses $upper]
 }
 
 proc arr::line_y {name} {
@@ -186,6 +196,7 @@ proc arr::track_of_row {row} {
 proc arr::draw_unit {row column} {
     variable unit
     variable wide_side
+    variable contact_side
     set code [letter $row $column]
     set xl [column_x $column]
     set xr [expr {$xl + $unit}]
@@ -198,8 +209,8 @@ proc arr::draw_unit {row column} {
     rect m3 [expr {$xl - 0.2}] $p1 [expr {$xr + 0.2}] $p2
     rect mimcap $xl $yb $xr $yt
 
-    # top-plate contact on the narrow side, or on the wide side for a dummy
-    set side [expr {$code eq "D" ? $wide : -$wide}]
+    # top-plate contact toward the row's track, or on the wide side for a dummy
+    set side [expr {$code eq "D" ? $wide : [lindex $contact_side $row]}]
     if {$side < 0} {
         set c1 [expr {$yb + 0.2}]
     } else {
@@ -281,9 +292,9 @@ proc arr::top_route {row column} {
     return [list $track [side_of $column] $cx [dict get $top_net $code]]
 }
 
-# bottom-plate strap of an active unit, down its lane to the bus of its row. It narrows to
-# 0.8 um under the plates of other signal nets, because at full width it couples the two
-# plate nets by about 2 fF a unit.
+# bottom-plate strap of an active unit, along its lane to the bus of its row. Going down it
+# narrows to 0.5 um under the plates of other signal nets, because at full width it couples
+# the two plate nets by about 2 fF a unit, which loads the outputs in hold.
 proc arr::strap {row column} {
     variable unit
     variable lanes
@@ -319,14 +330,19 @@ proc arr::strap {row column} {
         set bus [dict get $bus_of_row $row]
     }
     lassign [bus_y $bus] b1 b2
+    if {$b1 > $yt} {
+        rect m2 $s1 [expr {$yt + 0.3}] $s2 $b2
+        via via2 [expr {$s1 + 0.1}] [expr {$b1 + 0.1}] [expr {$s2 - 0.1}] [expr {$b2 - 0.1}]
+        return [list $bus $net $s1 $s2]
+    }
 
-    set n1 [expr {($s1 + $s2) / 2.0 - 0.4}]
+    set n1 [expr {($s1 + $s2) / 2.0 - 0.25}]
     for {set k [expr {$row - 1}]} {$k >= 0} {incr k -1} {
         set other [bottom_net [letter $k $column]]
         if {$other eq $net || $other eq "VSS"} continue
         lassign [plate $k] p1 p2
         rect m2 $s1 $p2 $s2 $y
-        rect m2 $n1 [expr {$p1 - 0.1}] [expr {$n1 + 0.8}] [expr {$p2 + 0.1}]
+        rect m2 $n1 [expr {$p1 - 0.1}] [expr {$n1 + 0.5}] [expr {$p2 + 0.1}]
         set y $p1
     }
     rect m2 $s1 $b1 $s2 $y
@@ -716,11 +732,17 @@ proc draw_array {x0 y0} {
         }
     }
 
-    # plate buses
+    # plate buses below the array, and above it for the top row of slice B, which reaches its
+    # flip switches through metal4 runs down both sides of the array. The top buses swap
+    # their halves at the centre line, so that each side run carries the plate of its own side.
     set left [expr {$arr::margin - 0.2}]
     set right [expr {$width - $left}]
+    set run [expr {$left - 2.5}]
     arr::bus_pair B A $left $right
-    arr::bus_pair C D $left $right
+    arr::bus_pair E F [expr {$run - 1.5}] [expr {$width - $run + 1.5}]
+    lassign [arr::bus_y C] c1 c2
+    draw::rect m3 [expr {$run - 1.5}] $c1 [expr {$xc - 0.6}] $c2
+    draw::rect m3 [expr {$xc + 0.6}] $c1 [expr {$width - $run + 1.5}] $c2
     foreach strap $straps {
         lassign $strap bus net s1 s2
         if {$bus in {TP TN}} {
@@ -736,7 +758,7 @@ proc draw_array {x0 y0} {
         arr::label_at $bus m3 $a $y1 [expr {$a + 0.6}] $y2
     }
     foreach {net bus x} [list SP B [expr {$left + 0.2}] SN B [expr {$right - 0.8}] \
-            SPB C [expr {$left + 0.2}] SNB C [expr {$right - 0.8}]] {
+            SPB C [expr {$run - 1.3}] SNB C [expr {$width - $run + 0.7}]] {
         lassign [arr::bus_y $bus] y1 y2
         arr::label_at $net m3 $x $y1 [expr {$x + 0.6}] $y2
     }
@@ -902,31 +924,20 @@ proc draw_array {x0 y0} {
         arr::tap $p $out VDD
         dict set device_end $side [expr {$x + $side * 7.3}]
 
-        # slice B's plate bar, up to bus C in the ring column, the column gaps and lane 1,
-        # where no strap of the array passes
+        # slice B's plate bar, which the side run reaches from the buses of both rows
         set a [expr {[tcl::mathfunc::min {*}$plate_x] - 0.15}]
         set b [expr {[tcl::mathfunc::max {*}$plate_x] + 0.15}]
         draw::rect m2 $a $bar $b [expr {$bar + 0.6}]
-        set slots {}
-        for {set column 0} {$column <= 6} {incr column} {
-            set g [expr {$side < 0 ? $column : 18 - $column}]
-            lappend slots [arr::gap_x $g]
+        set xs [expr {$side < 0 ? $run : $width - $run}]
+        lassign [arr::bus_y F] f1 f2
+        draw::rect m4 [expr {$xs - 1.25}] [expr {$bar - 0.1}] [expr {$xs + 1.25}] $f2
+        foreach bus {C F} {
+            lassign [arr::bus_y $bus] y1 y2
+            draw::via via3 [expr {$xs - 1.1}] [expr {$y1 + 0.1}] [expr {$xs + 1.1}] [expr {$y2 - 0.1}] 0.06
         }
-        foreach column {1 2 3 4 5 6 7 8} {
-            set c [expr {$side < 0 ? $column : 19 - $column}]
-            set offset [expr {[lindex $arr::lanes 1] + $arr::lane_width / 2.0}]
-            if {$side < 0} {
-                lappend slots [expr {[arr::column_x $c] + $offset}]
-            } else {
-                lappend slots [expr {[arr::column_x $c] + $arr::unit - $offset}]
-            }
-        }
-        lappend slots [expr {[arr::column_x [expr {$side < 0 ? 0 : 19}]] + 3.5}]
-        foreach xs $slots {
-            if {$xs - 0.6 < max($a, $left) || $xs + 0.6 > min($b, $right)} continue
-            draw::rect m2 [expr {$xs - 0.6}] $bar [expr {$xs + 0.6}] $c2
-            draw::via via2 [expr {$xs - 0.5}] [expr {$c1 + 0.1}] [expr {$xs + 0.5}] [expr {$c2 - 0.1}] 0.0
-        }
+        draw::rect m3 [expr {$xs - 1.25}] [expr {$bar - 0.1}] [expr {$xs + 1.25}] [expr {$bar + 0.7}]
+        draw::via via3 [expr {$xs - 1.1}] $bar [expr {$xs + 1.1}] [expr {$bar + 0.6}] 0.06
+        draw::via via2 [expr {$xs - 1.1}] [expr {$bar + 0.05}] [expr {$xs + 1.1}] [expr {$bar + 0.55}] 0.05
     }
 
     # output reset and the 12-bit load's joining switch, between the halves
