@@ -51,7 +51,7 @@ namespace eval arr {
         TN 1.2 0.4  TP 1.2 1.2
     }
     # plate buses of the top row of slice B, above the ring
-    variable top_stack {E 2.0 1.5 F 2.0 0.0}
+    variable top_stack {E 2.0 1.5 F 3.0 0.0}
     variable lines_floor 2.4
     variable device_height 8.1
     variable device_gap 1.4
@@ -924,20 +924,22 @@ proc draw_array {x0 y0} {
         arr::tap $p $out VDD
         dict set device_end $side [expr {$x + $side * 7.3}]
 
-        # slice B's plate bar, which the side run reaches from the buses of both rows
+        # slice B's plate bar, doubled on metal3 and reached by the side run from the buses
+        # of both rows
         set a [expr {[tcl::mathfunc::min {*}$plate_x] - 0.15}]
         set b [expr {[tcl::mathfunc::max {*}$plate_x] + 0.15}]
-        draw::rect m2 $a $bar $b [expr {$bar + 0.6}]
+        draw::rect m2 $a $bar $b [expr {$bar + 0.9}]
+        draw::rect m3 $a $bar $b [expr {$bar + 0.9}]
+        draw::via via2 [expr {$a + 0.1}] [expr {$bar + 0.1}] [expr {$b - 0.1}] [expr {$bar + 0.8}] 0.0
         set xs [expr {$side < 0 ? $run : $width - $run}]
         lassign [arr::bus_y F] f1 f2
-        draw::rect m4 [expr {$xs - 1.25}] [expr {$bar - 0.1}] [expr {$xs + 1.25}] $f2
+        draw::rect m4 [expr {$xs - 1.5}] [expr {$bar - 1.1}] [expr {$xs + 1.5}] $f2
         foreach bus {C F} {
             lassign [arr::bus_y $bus] y1 y2
-            draw::via via3 [expr {$xs - 1.1}] [expr {$y1 + 0.1}] [expr {$xs + 1.1}] [expr {$y2 - 0.1}] 0.06
+            draw::via via3 [expr {$xs - 1.35}] [expr {$y1 + 0.1}] [expr {$xs + 1.35}] [expr {$y2 - 0.1}] 0.06
         }
-        draw::rect m3 [expr {$xs - 1.25}] [expr {$bar - 0.1}] [expr {$xs + 1.25}] [expr {$bar + 0.7}]
-        draw::via via3 [expr {$xs - 1.1}] $bar [expr {$xs + 1.1}] [expr {$bar + 0.6}] 0.06
-        draw::via via2 [expr {$xs - 1.1}] [expr {$bar + 0.05}] [expr {$xs + 1.1}] [expr {$bar + 0.55}] 0.05
+        draw::rect m3 [expr {$xs - 1.5}] [expr {$bar - 1.1}] [expr {$xs + 1.5}] $bar
+        draw::via via3 [expr {$xs - 1.35}] [expr {$bar - 1.0}] [expr {$xs + 1.35}] [expr {$bar + 0.8}] 0.0
     }
 
     # output reset and the 12-bit load's joining switch, between the halves

@@ -81,8 +81,8 @@ foreach pin $array_pins {
     set ty [dict get $track_y $net]
     if {$layer eq "m4"} {
         set half [expr {$w / 2.0}]
-        draw::rect metal4 [expr {$x - $half}] [expr {$ty - 0.9}] [expr {$x + $half}] $channel_top
-        draw::via via3 [expr {$x - $half + 0.1}] [expr {$ty - 0.3}] [expr {$x + $half - 0.1}] [expr {$ty + 0.3}]
+        draw::rect metal4 [expr {$x - $half}] [expr {$ty - 0.96}] [expr {$x + $half}] $channel_top
+        draw::via via3 [expr {$x - $half + 0.1}] [expr {$ty - 0.9}] [expr {$x + $half - 0.1}] [expr {$ty + 0.9}]
     } else {
         set half [expr {max($w, [track_width [track $net]]) / 2.0}]
         draw::rect metal2 [expr {$x - $half}] [expr {$ty - 0.4}] [expr {$x + $half}] $channel_top
@@ -97,8 +97,8 @@ dict for {net x} $amp_pins {
         # the output reaches the riser through a pad at the amplifier's top edge
         draw::rect metal3 [expr {$x - 1.0}] -2.3 [expr {$x + 1.0}] 0.9
         draw::via via3 [expr {$x - 0.9}] -2.2 [expr {$x + 0.9}] 0.8
-        draw::rect metal4 [expr {$x - 1.0}] -2.3 [expr {$x + 1.0}] [expr {$ty + 0.9}]
-        draw::via via3 [expr {$x - 0.9}] [expr {$ty - 0.3}] [expr {$x + 0.9}] [expr {$ty + 0.3}]
+        draw::rect metal4 [expr {$x - 1.0}] -2.3 [expr {$x + 1.0}] [expr {$ty + 0.96}]
+        draw::via via3 [expr {$x - 0.9}] [expr {$ty - 0.9}] [expr {$x + 0.9}] [expr {$ty + 0.9}]
         dict lappend span $net $x
         continue
     }
