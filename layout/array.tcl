@@ -796,7 +796,6 @@ proc draw_array {x0 y0} {
         park 19.055 load_n 22.295 load_p 23.095 short_n 26.865 short_p 30.045 \
         flip_n 35.995 flip_p 52.875 parkb_n 66.245 parkb_p 69.425 flipb_n 73.935 flipb_p 84.895]
     set bar [expr {$arr::device_floor + $arr::device_height + 0.1}]
-    lassign [arr::bus_y C] c1 c2
     foreach {side node island output load suffix} {
         -1 XP XPB OUTP LOADP p
         1 XN XNB OUTN LOADN n
