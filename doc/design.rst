@@ -472,6 +472,58 @@ lerhold.netlist: the fingers of each device become one instance with nf fingers 
 areas and perimeters, dummies are dropped, and every capacitor is kept. The configuration names it
 as the core's ``extracted`` netlist, and each run's cells file marks it as extracted by the project.
 
+Flip path wiring
+~~~~~~~~~~~~~~~~
+
+Capacitance-only extraction cannot see the metal of the flip path, so its resistance is an
+estimate by hand from the drawn geometry of the core with slice B (commit b292884), with the sheet
+and via resistances of the PDK's Magic technology file at its typical corner: 0.125 Ω/sq for
+metal1 and metal2, 0.047 Ω/sq for metal3 and metal4, 4.5 Ω a via1 cut and 3.41 Ω a via2 or via3
+cut. Cut counts are read from the layout. The budget is 10 Ω for the whole path, on both sides of
+the switch.
+
+On the plate side every unit reaches its plate bus on a strap of its own, so the units of a side
+are parallel branches of equal capacitance. A length that a group of branches shares adds its
+resistance times the square of the group's share of Cs, and the branches of a group add their
+mean divided by the group's units. A branch of slice A is 7.2 Ω from a unit of the lower row and
+10.2 Ω from one of the upper row, of which 1.7 Ω are its 2 via2 cuts to the plate and the rest its
+strap, 1.2 µm wide and 0.5 µm under plates of other nets. The upper row's units reach the switch
+along bus A and through the crossover at the centre. On the output side the switch's output fingers come down to a 2 µm
+metal3 output line, a 2 µm metal4 stub with 16 via3 cuts at each end takes the line from below the
+NMOS half to the output track, the track is 2 µm wide up to the amplifier's stub, and that stub
+lands on a pad on the amplifier's output riser with 28 cuts. The riser joins the pad to the
+cascodes, which drive it as a current source. Slice B's units reach their switch through buses
+below and above the array and a metal4 run down the side of the array.
+
+.. list-table:: Flip path of the P side, which the N side mirrors
+   :header-rows: 1
+
+   * - part
+     - flip switch A
+     - flip switch B, 12-bit range
+   * - fingers into the switch on the plate side, with slice B's bar and side run
+     - 0.25 Ω
+     - 1.21 Ω
+   * - units, straps and plate buses, as parallel branches
+     - 0.95 Ω
+     - 1.61 Ω
+   * - output fingers and output line
+     - 0.53 Ω
+     - 1.77 Ω
+   * - stubs, output track and via arrays up to the riser's pad
+     - 2.69 Ω
+     - 2.69 Ω
+   * - whole path
+     - 4.4 Ω
+     - 7.3 Ω
+
+The figures are those of the NMOS half, and the PMOS half's are lower. A single unit of slice A
+sees 7.5 Ω to 12.5 Ω on the plate side. At ss_cold the flip bench reads 148.1 Ω for switch A, and
+on the drawn core with slice B the noise bench (``--at temp=-40``) reads Cs = 1.829 pF and
+β = 0.720 and the loop bench an OTA unity-gain frequency of 72.7 MHz with the hold loads
+(``signoff sim ... --corner ss_cold``, extracted core of commit b292884). With the wiring,
+θ = 152.5 Ω · 1.829 pF · 0.720 · 2π · 72.7 MHz = 0.092, against 0.089 for the switch alone.
+
 Crossings
 ---------
 
