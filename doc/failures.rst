@@ -230,3 +230,49 @@ Faults alone ran out of time
    takes hours, and signoff stopped it after 60 minutes. A whole run reuses its own spec results,
    so CI is not affected. F1 alone was shown caught with a configuration that held only the
    corners, the ratio bench, its row and the fault (100.25 to 100.43 % against 2 %, 43 s).
+
+Layout of the core with slice B
+-------------------------------
+
+Figures in this part come from ``signoff extract signoff/core.toml lerhold_core`` (Magic's
+capacitance extraction) and from ``signoff sim signoff/lerhold.toml flip --corner tt`` on the
+extracted core, against the extracted core of commit 54072ef run the same way.
+
+Stubs on another net's drop
+   The clock lines of the flip switches first left for the channel on stubs just past the ends of
+   their lines, and those stubs landed on the tap drops of neighbouring switches, so LVS found P2
+   shorted to VDD and P2B to VSS. A clock now leaves on the gate drop of one of its own switches,
+   carried on to the bottom edge.
+
+Via2 too narrow for a cut
+   Via2 areas 0.26 µm wide on the switch fingers gave no cut, so every output finger floated and
+   LVS counted 40 low-Vt NMOS and 76 low-Vt PMOS devices in the layout against 20 and 20 in the
+   schematic. The areas are 0.28 µm wide.
+
+Notch at the gate loop of single-finger switches
+   On the switches of W = 1 µm and 0.42 µm the via1 patch of the gate loop came within 0.1 µm of the
+   loop's bars (m1.2). The via now stops 0.04 µm short of the finger's ends.
+
+Floating ring segments
+   The bottom ring was left open under every corridor that leaves the array, which cut it into
+   three pieces with no VSS connection, and their plates coupled 1.6 fF to XP. The ring joins
+   across those gaps in a 0.4 µm strip at its outer edge.
+
+Straps of one slice beside and under the other's
+   With every strap of slice B run down through the array beside and under those of slice A, SP
+   coupled 80 fF to SPB and 41 fF to SNB. In the 10-bit range slice B is parked, so that coupling
+   loads the outputs in hold, and slice B added 280 fF to the load on each output against the
+   150 fF budget. The top row of slice B is now strapped up to buses of its own above the array,
+   with a metal4 run down each side to its flip switch, the bottom row straight down to a bus just
+   below the ring, and every strap narrowed to 0.5 µm under plates of other nets. SP couples
+   25.6 fF to SPB and 18.3 fF to SNB, and slice B adds 201 fF, of which 89 fF are its devices (the
+   same bench on the schematics of the two commits). The budget is still missed.
+
+Halves of the 12-bit load side by side
+   The LOADP and LOADN lines ran next to each other below the devices and coupled 13.3 fF. In the
+   10-bit range each half follows its output through its short, so that coupling counted twice on
+   each output. Each half now runs next to its own output, and the coupling is 6.4 fF.
+
+Wide metal3 spacing
+   The metal3 strip that doubles slice B's plate bar stood 0.3 µm below bus B, which is 4 µm tall
+   and so needs 0.4 µm (m3.3cd). The strip is 0.9 µm tall.
