@@ -44,6 +44,7 @@ MODEL_FIGURES = [
     ("vn_flip_hf_uv", "hold part of the flip switch above the band", "uV"),
     (TRANSISTOR, "transistor estimate in the model bench", "uV"),
     ("noise_err_pct", "model against the transistor estimate", "%"),
+    ("hold_err_pct", "hold part against the transistor estimate's hold part", "%"),
     ("theta", "θ = R·Cs·β·ω_u", ""),
     ("gb_mhz", "OTA gain-bandwidth", "MHz"),
     ("beta", "feedback factor β", ""),

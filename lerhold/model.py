@@ -267,6 +267,8 @@ LABELS = [
     ("gb_mhz", "OTA f_u in hold", "MHz"),
     ("transistor_uv", "transistor estimate (noise bench)", "uV rms"),
     ("noise_err_pct", "model against transistors", "%"),
+    ("transistor_hold_uv", "transistor hold part (noise bench)", "uV rms"),
+    ("hold_err_pct", "model against transistors, hold part alone", "%"),
 ]
 
 
@@ -293,6 +295,10 @@ def bench():
     result = figures(stage, gm)
     result["transistor_uv"] = noise["vn_in_uv"]
     result["noise_err_pct"] = error_pct(result["noise_uv"], noise["vn_in_uv"])
+    # the track part is the noise bench's own formula on its own island and Cs, so only the hold
+    # part is an independent check
+    result["transistor_hold_uv"] = noise["vn_hold_uv"]
+    result["hold_err_pct"] = error_pct(result["vn_hold_uv"], noise["vn_hold_uv"])
     result["cs_units"] = blocks.count_units(netlist, "lerhold_core", "XP", "SP")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
