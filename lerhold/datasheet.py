@@ -504,6 +504,29 @@ def results_table(results, title):
     return list_table(header, rows, title, widths=[30, 8, 8, 8, 10, 5, 11, 12, 8])
 
 
+def twelve_bit(row):
+    return row.get("at", {}).get("r12") == 1
+
+
+def ranges_table(results):
+    """each 12-bit row beside the row of the same name without _12, the 10-bit range's"""
+    by_name = {result.row["name"]: result for result in results}
+    rows = []
+    for result in results:
+        name = result.row["name"]
+        if not twelve_bit(result.row) or not name.endswith("_12") and "_12_" not in name:
+            continue
+        other = by_name.get(name.replace("_12", "", 1))
+        if other is None:
+            continue
+        rows.append([other.text, other.entry["Limit"], other.entry["Worst"], result.entry["Limit"],
+                     result.entry["Worst"], unit_text(result.entry["Unit"])])
+    if not rows:
+        return []
+    header = ["row", "limit, 10-bit", "worst, 10-bit", "limit, 12-bit", "worst, 12-bit", "unit"]
+    return list_table(header, rows, "Both ranges", widths=[40, 12, 12, 12, 12, 12])
+
+
 def conditions(config):
     params = {}
     for corner in config.corners:
@@ -528,8 +551,8 @@ def conditions(config):
         ["REFP", "", number(fixed["refp"]), "", "V"],
         ["REFN", "", number(fixed["refn"]), "", "V"],
         ["source resistance of each reference", "", number(fixed["rref"]), "", "Ω"],
-        ["source resistance of CLK, TE and TSEL", "", number(fixed["rdig"]), "", "Ω"],
-        ["edge time of CLK, TE and TSEL, 10-90 %", "", number(fixed["tedge"] * 1e9), "", "ns"],
+        ["source resistance of CLK, TE, TSEL and R12", "", number(fixed["rdig"]), "", "Ω"],
+        ["edge time of CLK, TE, TSEL and R12, 10-90 %", "", number(fixed["tedge"] * 1e9), "", "ns"],
     ]
     corners = [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
                 corner.get("res", "typical")] for corner in config.corners]
@@ -556,10 +579,12 @@ def render(run, results, model, figures, label, command, core, area, picture):
         "sampled through a bootstrapped switch onto a sampling capacitor Cs of 1.6 pF. In hold the same",
         "capacitor is flipped around a folded-cascode OTA, which gives a gain of one and a high feedback",
         "factor. A switched-capacitor CMFB holds the output common mode at an internal level VCMO.",
-        "A test mode injects a known step from REFP and REFN through two test capacitors of 200 fF.")
+        "A test mode injects a known step from REFP and REFN through two test capacitors of 200 fF.",
+        "With R12 high a second sampling slice joins the first on each side, Cs doubles to 3.2 pF,",
+        "and the circuit serves a 12-bit range at the same rate.")
     lines += paragraph(
-        "The core (OTA, CMFB, capacitor array and its switches) is drawn. The bootstrapped switches,",
-        "the clock generator, the test network and the bias block are schematics.")
+        "The core (OTA, CMFB, capacitor array with both slices, and its switches) is drawn. The",
+        "bootstrapped switches, the clock generator, the test network and the bias block are schematics.")
 
     lines += heading("Ports")
     lines += list_table(["port", "direction", "description"],
@@ -596,13 +621,26 @@ def render(run, results, model, figures, label, command, core, area, picture):
         "The output has settled 45 ns after the falling CLK edge (row settling) and is held until the",
         "next rising edge. The sine bench reads it 1 ns before each rising edge.")
 
+    lines += heading("Range select")
+    lines += paragraph(
+        "R12 low selects the 10-bit range and R12 high the 12-bit range. The clock generator retimes",
+        "R12 like TE, so a change takes effect at the start of the next track phase. In the 12-bit range",
+        "slice B (a third and fourth bootstrapped switch, a bank of 16 MIM units on each side and its",
+        "own flip switch) samples beside slice A, and a larger output load and OTA current switch in",
+        "with it. In the 10-bit range slice B is parked at the internal levels and adds only the",
+        "capacitance of off switches. The restart bench changes R12 in mid-phase and counts the holds",
+        "until the output is valid again (row range_change).")
+    lines += paragraph(
+        "The CMFB holds the outputs at VCMO also while the clock is stopped, so the output is valid",
+        "within a few holds after the clock starts again (row clock_start).")
+
     lines += heading("Test mode")
     lines += paragraph(
         "TE high selects test mode. The input switches then stay open and the input plates are tied",
         "to VCMO in track, so the held output carries only the offset. With TSEL also high, the free",
         "plates of the two test capacitors Ct swap between REFP and REFN at the start of each hold, and",
         f"the differential output steps by +2(Ct/Cs)(REFP − REFN), which is +{step:.2f} V at the",
-        "nominal references.")
+        f"nominal references in the 10-bit range and +{step / 2:.2f} V in the 12-bit range.")
     lines += list_table(["TE", "TSEL", "function"], [
         ["0", "either", "normal operation"],
         ["1", "0", "inputs open, held output at the offset"],
@@ -635,6 +673,7 @@ def render(run, results, model, figures, label, command, core, area, picture):
         "targets and gate nothing.")
     lines += results_table([result for result in results if result.row["origin"] == "limits"], "Specification")
     lines += results_table([result for result in results if result.row["origin"] != "limits"], "Project rows")
+    lines += ranges_table(results)
 
     checks = run.report.get("checks", {})
     failed = [[f"{check}: {item.get('name', '')}", item.get("text", ""), item.get("pending", "")]
@@ -677,9 +716,10 @@ def render(run, results, model, figures, label, command, core, area, picture):
     lines += paragraph(
         f"The core, lerhold_core, is drawn as one flat cell of {area:.0f} µm², as reported by the",
         f"signoff run in {core}. The capacitor array with its switches is placed above, the amplifier",
-        "with the CMFB below, and a channel of shared tracks runs between them. The output load of 14",
-        "MIM units between OUTP and OUTN, which lowers the hold-phase noise, stands in two columns",
-        "beside the amplifier.")
+        "with the CMFB below, and a channel of shared tracks runs between them. Slice B takes the outer",
+        "rows of the common-centroid array, around slice A and the test capacitors. The output load of",
+        "14 MIM units between OUTP and OUTN, which lowers the hold-phase noise, stands in two columns",
+        "beside the amplifier, and the units that the 12-bit range adds stand outside it.")
     lines += [f".. figure:: {picture}", "   :width: 450", "", "   The drawn core, made by layout/picture.py.", ""]
     return "\n".join(lines)
 
