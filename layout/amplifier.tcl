@@ -462,6 +462,130 @@ proc amp::cmfb_half {} {
     rect viali 29.3 -54.665 39.1 -54.495
 }
 
+# via stack from metal1 to metal4
+proc amp::stack {x y} {
+    via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# one side of the common-mode hold loop, beside the nmos cascodes; x is the distance from the
+# centre line. auxd and idle cross to the other side on metal4.
+proc amp::aux_half {vcmo_end vbn_end auxd_end idle_end} {
+    # pair, same orientation, gates below
+    mos_row 12.6 -33.1 nmoslvt 2 2 {auxd auxt} OUT {OUT -1} 1
+    mos_row 15.6 -33.1 nmoslvt 2 2 {VCMFB auxt} VCMO {VCMO -1} 1
+
+    # tail switch and tail source
+    mos_row 18.6 -31.52 nmos 0.15 0.42 {auxt auxb} idle {idle -1} 1
+    mos_row 19.75 -31.52 nmos 8 0.42 {auxb VSS} VBN {VBN -1} 1
+    rect m1 19.055 -31.52 20.025 -31.1
+    rect m1 28.055 -31.1 28.315 -29.0
+
+    # common source over the pair
+    foreach x {15.035 18.035 18.745} {
+        rect m1 [expr {$x - 0.13}] -31.1 [expr {$x + 0.13}] -30.65
+    }
+    rect m1 14.905 -30.9 18.875 -30.65
+
+    # input gate from the output bus of the cascodes
+    via1 13.0 -33.55 13.26 -33.29
+    rect m2 10.9 -33.58 13.29 -33.26
+
+    # drain of the reference side to the sink gates
+    via1 15.615 -32.9 15.875 -32.64
+    rect m2 15.585 -35.79 15.905 -32.61
+    via1 15.615 -35.76 15.875 -35.5
+
+    # reference gate and tail bias on metal2 lines to their risers
+    via1 16.9 -33.55 17.16 -33.29
+    rect m2 16.87 -33.58 [expr {$vcmo_end + 0.3}] -33.26
+    via2 [expr {$vcmo_end - 0.14}] -33.56 [expr {$vcmo_end + 0.14}] -33.28
+    via1 23.87 -31.97 24.13 -31.71
+    rect m2 23.84 -32.0 [expr {$vbn_end + 0.3}] -31.68
+    via2 [expr {$vbn_end - 0.14}] -31.98 [expr {$vbn_end + 0.14}] -31.7
+
+    # auxd and idle
+    stack 12.745 -31.6
+    rect m4 12.595 -31.86 12.895 -29.95
+    rect m4 0 -30.25 [expr {$auxd_end + 0.15}] -29.95
+    stack 18.965 -31.84
+    rect m4 18.705 -32.65 19.225 -31.58
+    rect m4 0 -32.65 [expr {$idle_end + 0.15}] -32.35
+}
+
+# stopped-clock detector and the loop's mirror, left of the amplifier; x is the distance from
+# the centre line
+proc amp::restart {} {
+    # timing capacitor, bottom plate on the VSS rail
+    mim 43.3 -9.0
+    rect m3 50.3 -9.2 52.0 -1.8
+    rect m4 46.35 -34.41 46.65 -8.7
+
+    # leak and inverter nmos
+    mos_row 29.775 -31.52 nmos 8 0.42 {VSS tickmid ticks} {VBN VBN} {VBN -1} 1
+    rect m1 29.79 -31.1 30.05 -29.0
+    via1 33.87 -31.97 34.13 -31.71
+    stack 46.5 -31.31
+    mos_row 42.89 -34.9 nmos 1 0.42 {idle VSS} ticks {ticks 0} 1
+    rect m1 44.195 -34.9 48.6 -34.48
+    stack 43.035 -34.69
+    via1 43.77 -34.29 44.03 -34.03
+    rect m2 43.74 -34.32 46.69 -34.0
+    via2 46.36 -34.3 46.64 -34.02
+    via3 46.3 -34.36 46.7 -33.96
+
+    # pmos in an extension of the amplifier's well, on its VDD bus
+    rect nwell 41.2 -24.5 48.6 -16.8
+    rect m2 41.2 -21.4 47.6 -19.2
+    mos_row 41.9 -18.7 pmos 2 0.42 {auxd VDD} auxd {auxd 0} 1
+    mos_row 44.9 -18.7 pmos 2 0.42 {VCMFB VDD} auxd {auxd 0} 1
+    rect m1 44.19 -18.075 45.19 -17.845
+    mos_row 42.89 -23.2 pmos 1 0.84 {idle VDD} ticks {ticks -1} 1
+    mos_row 46.355 -22.18 pmos 0.15 0.42 {ticks VDD} P1B {P1B -1} 1
+    foreach {x y} {44.335 -18.7 47.335 -18.7} {
+        rect m1 [expr {$x - 0.13}] -19.53 [expr {$x + 0.13}] $y
+        via1 [expr {$x - 0.13}] -19.5 [expr {$x + 0.13}] -19.24
+    }
+    foreach {x y} {44.325 -22.36 46.94 -21.76} {
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] -21.06
+        via1 [expr {$x - 0.13}] -21.35 [expr {$x + 0.13}] -21.09
+    }
+
+    # mirror diode, and its drains down to the pair and the sink gates
+    stack 42.045 -18.49
+    via1 42.47 -18.09 42.73 -17.83
+    rect m2 41.86 -18.675 42.76 -17.8
+    rect m4 41.895 -30.25 42.195 -18.3
+    stack 45.045 -18.49
+    stack 45.045 -35.63
+    rect m4 44.895 -35.89 45.195 -18.3
+
+    # idle down to the inverter's nmos and the tails
+    stack 43.035 -22.78
+    rect m4 42.885 -34.95 43.185 -22.6
+
+    # ticks to the inverter's gate and the set device
+    rect m1 44.18 -23.635 46.66 -23.405
+    stack 46.5 -23.52
+    stack 46.5 -21.97
+
+    # set device gate from the P1B riser
+    via1 46.59 -22.63 46.85 -22.37
+    rect m2 46.56 -22.66 58.4 -22.34
+    via2 57.96 -22.64 58.24 -22.36
+
+    # VCMO and VBN up from the feedback block's lines
+    rect m2 38.4 -49.65 50.1 -49.15
+    rect m2 38.4 -50.55 51.1 -50.05
+    riser 49.8 -49.7 -33.12
+    via2 49.66 -49.54 49.94 -49.26
+    via2 49.66 -33.56 49.94 -33.28
+    riser 50.8 -50.6 -31.54
+    via2 50.66 -50.44 50.94 -50.16
+    via2 50.66 -31.98 50.94 -31.7
+}
+
 proc amp::draw {x0 ytop} {
     set draw::transform [list 1 $x0 1 $ytop]
     set width 124.6
@@ -478,6 +602,9 @@ proc amp::draw {x0 ytop} {
         set nmos [nmos_block $xc]
         within -1 $xc 1 0 cmfb_half
         within 1 $xc 1 0 cmfb_half
+        within -1 $xc 1 0 {aux_half 49.8 50.8 42.045 43.035}
+        within 1 $xc 1 0 {aux_half 61.3 59.7 12.745 18.965}
+        within -1 $xc 1 0 restart
     }
 
     # stubs on the top edge
