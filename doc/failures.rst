@@ -293,3 +293,20 @@ Halves of the 12-bit load side by side
 Wide metal3 spacing
    The metal3 strip that doubles slice B's plate bar stood 0.3 µm below bus B, which is 4 µm tall
    and so needs 0.4 µm (m3.3cd). The strip is 0.9 µm tall.
+
+Layout of the common-mode hold loop
+-----------------------------------
+
+Figures in this part come from ``signoff extract signoff/core.toml lerhold_core`` and from
+``signoff run signoff/core.toml --only drc``.
+
+Restart devices not drawn
+   Once the common-mode hold loop and the stopped-clock detector were in the CMFB schematic,
+   extraction failed LVS, with 1 MIM unit, 7 nfet, 4 low-Vt nfet and 4 pfet devices and 8 nets
+   missing from the layout, so no bench could run on the extracted core. The amplifier script now
+   draws them.
+
+Notch beside a via stack
+   The metal4 landing of the via stack on each tail switch's gate was wider than the metal4 drop
+   that joined it to the idle line, and the 0.25 µm notch between landing and line failed met4.2
+   and m4.2 (0.3 µm). The drop is now as wide as the landing.
