@@ -135,6 +135,9 @@ xflnbn SNB P2R OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as
 xflnbp SNB P2RB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=29 as=29 pd=200.58 ps=200.58
 
 * hold-noise load of the 12-bit range, joined at its centre, which sits at the output common mode
+* 24 units a half read 125.8 uv at ff_cold and 125 c, against 131.0 uv for 12 units with a smaller
+* current step. 30 units reach 123.8 uv but leave 0.26 mv of settling error at ss_hot, and the
+* current that settles them costs sfdr_12 there
 xclbp1 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbp2 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbp3 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -147,6 +150,18 @@ xclbp9 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbp10 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbp11 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbp12 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp13 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp14 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp15 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp16 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp17 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp18 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp19 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp20 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp21 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp22 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp23 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbp24 LOADP OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn1 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn2 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn3 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -159,6 +174,18 @@ xclbn9 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn10 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn11 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclbn12 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn13 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn14 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn15 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn16 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn17 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn18 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn19 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn20 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn21 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn22 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn23 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclbn24 LOADN OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xloadn LOADP R12L LOADN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xloadp LOADP R12LB LOADN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * in the 10-bit range each half is shorted, so it holds no charge and loads nothing

@@ -117,7 +117,7 @@ dict for {net x} $amp_pins {
 # The 12-bit range's load stands outside it, on the outputs and the load's halves.
 set xc [expr {[dict get $amplifier width] / 2.0}]
 set load [draw_load $xc [expr {$xc + 0.4}] 0.0 $track_y]
-set range_load [draw_range_load $xc [list [expr {$xc + 11.0}] [expr {$xc + 21.6}]] 0.0 6 $track_y]
+set range_load [draw_range_load $xc [list [expr {$xc + 11.0}] [expr {$xc + 21.6}] [expr {$xc + 32.2}] [expr {$xc + 42.8}]] 0.0 6 $track_y]
 foreach buses [list $load $range_load] {
     dict for {net xs} $buses {
         foreach x $xs {
