@@ -310,3 +310,31 @@ Notch beside a via stack
    The metal4 landing of the via stack on each tail switch's gate was wider than the metal4 drop
    that joined it to the idle line, and the 0.25 µm notch between landing and line failed met4.2
    and m4.2 (0.3 µm). The drop is now as wide as the landing.
+
+12-bit load and OTA current
+---------------------------
+
+Figures in this part come from ``signoff sim signoff/lerhold.toml BENCH --corner C --at r12=1``
+with ``--samples 0``: noise at ff_cold and 125 °C, step and sine at ss_hot, on the schematic where
+it says so and otherwise on the extracted core of the range load named.
+
+Noise of the 12-bit range above its row
+   With the first cut's 12-unit halves and no current step, the OTA's hold noise alone was
+   113 µV of the 133.3 µV total at ff_cold (schematic), against the 125 µV row; the model put
+   109 µV of it on the OTA. A larger load lowers it, but the OTA then slews for longer, and its
+   current can rise only as far as the swing at ss_hot allows. Attempts, each recorded with its
+   figures:
+
+   1. 12 units, current 1.71 times the 10-bit one, extracted: 131.0 µV, settling 0.034 mV, SFDR
+      74.8 dB.
+   2. 20, 28, 32, 36 and 40 units on the schematic at 1.71, 1.95 and 2.2 times: 40 units at 1.71
+      times read 122.8 µV with 1.45 mV of settling error; 28 units at 1.71 times settled to
+      only 0.28 mV; 32 and 36 units at 2.2 times read 124.2 and 123.0 µV but 71.6 and 71.3 dB of
+      SFDR, from the third harmonic as the higher current density cuts the OTA's swing.
+   3. 30 units at 1.95 times, extracted: 123.8 µV, but 0.258 mV of settling error and 71.92 dB.
+   4. 30 units at 2.1 times, extracted: 123.5 µV and 0.146 mV, but 71.35 dB.
+   5. 24 units at 1.95 times, extracted: 125.8 µV, 0.094 mV and 72.65 dB. This is the design.
+
+   No point tried meets noise_12, settling_12 and sfdr_12 together at their worst corners, so
+   noise_12 stands on the pending list with its figure. Meeting all three needs an OTA with more
+   swing at the 12-bit current (wider output devices switched in with R12), which is not built.
