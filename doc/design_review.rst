@@ -252,3 +252,142 @@ each case was worked by hand. The serious cases were then shown or repaired with
      - Comments in cells/lerhold_core.spice and the Settling and Model sections were brought up
        to date.
      - none; text only
+
+Drawn core
+----------
+
+The drawn core, its layout scripts and extraction, the model and the figures of the CI run were
+read against the specification, and the stress bench was run once at ff, 1.98 V and 125 °C.
+DR26 to DR28 above came from the same reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR29
+     - At ff, 1.98 V and 125 °C the stress bench starts in hold with the clock stopped and the
+       outputs near VDD, and each track edge kicks SP to 2.15-2.21 V while the main switch's gate
+       is at 0 V. The row read 2.064 V against 1.98 V, and 2.17 V when judged from 0.2 µs, but it
+       ran at ff_cold only and its measure skipped the first 1 µs. The output common mode took
+       about 13 cycles to recover, so the first holds after a clock start were also wrong.
+     - serious
+     - The CMFB starts from a defined state. As built, a stopped-clock detector in lerhold_cmfb
+       turns on a small continuous-time common-mode loop (one NMOS pair a side against VCMO,
+       about 3 µS into VCMFB) whenever no track phase has come for about 1 µs, and the loop is off
+       while the clock runs. The stress measure is judged from the first edge of the switch's
+       clock, and the row runs on the ff_cold corner at −40 °C and at 125 °C. The restart bench
+       counts the holds until the output is valid after 2 µs stopped in hold.
+     - stress row on ff_cold at −40 °C and 125 °C (lerhold.stress, tests/test_stress.py),
+       clock_start row at every corner and clock_start_hot at ff and 125 °C (restart bench,
+       lerhold.restart, tests/test_restart.py)
+   * - DR30
+     - The flip path's metal estimate counted the plate side only (6.7-6.9 Ω). The output side,
+       a single via2 cut at each end of the OUTP stub with the stub and the line, added 12.4-13.2 Ω,
+       so the path was 19-20 Ω against the 10 Ω budget, and θ rose from about 0.10 to 0.11 at
+       ss_cold.
+     - lesser
+     - The output side runs on 2 µm metal4 stubs with 16 via3 cuts at each end and lands on the
+       amplifier's riser through 28 cuts. The estimate covers both sides of the switch and reads
+       4.4 Ω for flip switch A and 7.3 Ω for flip switch B, by hand from the drawn core of commit
+       b292884.
+     - flip-path estimate in the design description (Flip path wiring), flip bench
+   * - DR31
+     - The model's track term uses the noise deck's island and Cs with the bench's own formula, so
+       both print the same track noise (108.9 µV at ff_cold). The 0.53-0.75 % agreement of the
+       totals overstates the check, since the independent part, the hold noise, agrees within
+       0.87-1.2 %.
+     - lesser
+     - The model bench also prints hold_err_pct, its hold part against the noise bench's, and the
+       design description and the datasheet's model table say that the track part is shared.
+     - model bench's hold_err_pct (no row), model_noise row
+   * - DR32
+     - The output common-mode row ran at tt only, where VCMO equals vcm_in. At the other corners
+       the flip switches meet a common-mode step of ±90 mV, and ss_cold read 17.6 mV against
+       20 mV.
+     - lesser
+     - The row runs at every corner.
+     - output_cm row (sine bench's cm_err_mv) at every corner
+
+12-bit range plan
+-----------------
+
+The plan's 12-bit range was read against the landed circuit and the CI run, with short decks of
+off-switch capacitance and switch resistance. The plan took the fixes, and the circuit and benches
+of the 12-bit range were then built to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR33
+     - With the range switch closed the loop bench broke the loop only in series with Cs A, so the
+       B path stayed closed, the probe read T_A/(1 + T_B) ≈ 0.99 and no crossover was found. The
+       noise bench took Cs from the SP current alone. With SPB driven β read 0.41 and no figure
+       was printed, and with SPB floating the track term read 116 µV against about 71 µV. The
+       model read the same deck, and the design ratio was fixed at 0.25 in the measure and in the
+       ratio bench.
+     - serious
+     - The loop bench breaks the B path with the same probe source, in series with bank B on its
+       islands XPB and XNB. The noise bench drives SPB and SNB with SP and SN in its track run and
+       adds the charge of all four plates. The model reads Cs of both slices from that deck and
+       takes flip A and flip B as one switch weighted by the units of each slice,
+       R5 = Σn²R/(Σn)². The testmode deck writes the level
+       of R12, from which the measure takes 0.25 or 0.125, and the ratio bench holds Ct/Cs
+       against 1/16 in the 12-bit range.
+     - pm_dm_12, pm_cm_12, noise_12, model_noise_12, test_step_12 and cap_ratio_12 rows,
+       tests/test_measure.py (design ratio of each range, a level between the two fails),
+       tests/test_model.py (flip switches of two slices, units counted between two nets, r12
+       reaching the block decks)
+   * - DR34
+     - The plan's 12-bit noise lines added to 124.1 µV, not 122 µV. With the measured island
+       (2.165 pF at ff_cold) plus XPB and the range switch, β is 0.775 and the track line
+       70.7 µV, so the total was 125.1 µV, and a faster OTA's wider pair took it to 126.7 µV. The
+       sinks' gm, the lever named, cuts only about 5 µV, because the OTA bench's noise factor of
+       7-8 is dominated elsewhere.
+     - serious
+     - The budget is track 71 µV, OTA 90 µV from more output load with the current to drive it,
+       switches 20 µV and bias 18 µV, 118 µV in all. As built, only the load steps with R12:
+       12 MIM units from each output to a centre joined in the 12-bit range. The bias block holds
+       no current step, so the OTA runs at its 10-bit current in both ranges.
+     - noise_12 row at 125 °C and its stretch row noise_12_stretch, model_noise_12 row
+   * - DR35
+     - A flip B as large as flip A puts 108-129 fF on each output when off, against a 50 fF
+       budget, and 0.80-0.85 pF when on.
+     - lesser
+     - The off budget is 150 fF, about 0.08 mV more 10-bit settling at ss_hot, and flip B counts
+       in the 12-bit load. Flip B is built smaller than flip A, with NMOS and PMOS halves of 48
+       and 100 µm against 84 and 170 µm. Slice B as drawn still adds 200 fF to each output in the 10-bit range (flip bench
+       output_load_pf at tt, ``signoff sim`` on the extracted core of commit 9737be1 against that
+       of commit 54072ef), so the budget is missed.
+     - settling row in the 10-bit range, flip bench output_load_pf (no row)
+   * - DR36
+     - The summing node moves by −0.36 V and +0.23 V while the OTA slews, so a regular-Vt range
+       switch read 142 Ω at 0.41 V but 3.2 kΩ at 0.76 V at ss_cold.
+     - lesser
+     - A low-Vt switch or a transmission gate with R·Cs_B ≤ 0.5 ns over 0.41-0.76 V at ss_cold.
+       Each range switch is one nfet_01v8_lvt of 12/0.15 µm on R12L. No bench prints its
+       resistance, so the bound is shown through settling only.
+     - settling_12 row
+   * - DR37
+     - Raising load and current for both ranges takes the 10-bit range to about 2.7 mW against
+       its 2.0 mW target. Switching the current with R12 moves the sinks' gate by about 50 mV, of
+       which the CMFB removes half each cycle, so the first hold after a change is about 50 mV off
+       in common mode.
+     - lesser
+     - Load and current were to switch with R12. As built only the load switches, and R12L and
+       R12LB reach the bias block without driving any device there, so the sinks' gate does not
+       step and the 10-bit range keeps its current. The restart bench raises R12 mid-track and
+       lowers it mid-hold and counts the holds after each change until the output is valid,
+       common mode within 20 mV included.
+     - range_change row (restart bench), power row and power_12, range_level and retime rows
+       (clkgen bench)
