@@ -4,7 +4,8 @@ Design description
 lerhold is a fully differential flip-around track-and-hold for the shared 10-bit, 10 MS/s readout
 ADC of a CMOS image sensor, built from the 1.8 V devices of SKY130. Each input is sampled on
 Cs = 16 MIM units through a bootstrapped switch. In hold the same capacitor is flipped around a
-folded-cascode OTA, so the gain is one and the feedback factor is high. The core (OTA, CMFB,
+folded-cascode OTA, so the gain is one and the feedback factor is high. With R12 high a second
+slice joins the first on each side for a 12-bit range at the same rate. The core (OTA, CMFB,
 capacitor array and its switches) is drawn and every bench that holds it simulates its extraction.
 The other blocks are schematics with junction areas. Each figure below names its run and its
 source. A run named ``signoff sim ... --corner C`` was made with
@@ -27,6 +28,11 @@ of hold, and the differential output steps by +2(Ct/Cs)(REFP − REFN) = +0.20 V
 takes TE and TSEL through a two-latch flip-flop that changes only when the hold phases have opened,
 so a tester edge never cuts a phase short or lands inside a hold.
 
+R12 selects the range. With R12 low the circuit runs the 10-bit range described above, and the
+second slice of each side (slice B) is parked. With R12 high slice B samples beside slice A, so Cs
+doubles to 32 units while the gain stays one, and a second output load joins the first. R12 is
+retimed like TE and takes effect at the start of the next track phase (12-bit range, below).
+
 Blocks
 ------
 
@@ -45,23 +51,29 @@ Blocks
      - folded cascode with a pfet_01v8_lvt pair
    * - lerhold_cmfb
      - VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B
-     - switched-capacitor CMFB, Cc = Cr = one MIM unit per side
+     - switched-capacitor CMFB, Cc = Cr = one MIM unit per side, with a stopped-clock detector
+       and a continuous-time loop that holds the common mode while the clock is stopped
    * - lerhold_bias
-     - VDD VSS VBP VBPC VBNC VBN VCMO VCMI
-     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers
+     - VDD VSS VBP VBPC VBNC VBN VCMO VCMI R12L R12LB
+     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers (R12L
+       and R12LB are not used inside)
    * - lerhold_clkgen
-     - VDD VSS CLK TE TSEL P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB
-     - static CMOS non-overlap generator with the early phase and the TE/TSEL flip-flops
+     - VDD VSS CLK TE TSEL R12 P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB P1R P1RB P2R
+       P2RB R12L R12LB
+     - static CMOS non-overlap generator with the early phase and the TE, TSEL and R12 flip-flops
    * - lerhold_testnet
-     - VDD VSS TP TN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
-     - reference switches of the test plates TP and TN, common-mode switches of SP and SN
+     - VDD VSS TP TN SP SN SPB SNB REFP REFN VCMO P1T P1TB P2T P2TB
+     - reference switches of the test plates TP and TN, common-mode switches of SP, SN, SPB and
+       SNB
    * - lerhold_core
-     - VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
-     - OTA, CMFB, Cs± of 16 MIM units and Ct± of two in one array, P1E, flip and reset switches,
-       an output load of 14 MIM units
+     - VDD VSS SP SN SPB SNB TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2
+       P2B P2R P2RB R12L R12LB
+     - OTA, CMFB, Cs A± and Cs B± of 16 MIM units each and Ct± of two in one array, P1E, flip,
+       reset, range and park switches, an output load of 14 MIM units and the 12-bit load of
+       2 × 12 units
    * - lerhold
-     - VDD VSS INP INN OUTP OUTN CLK TE TSEL REFP REFN
-     - top level
+     - VDD VSS INP INN OUTP OUTN CLK TE TSEL R12 REFP REFN
+     - top level, with two bootstrapped switches on each input
 
 Noise-aware sizing
 ------------------
