@@ -360,6 +360,132 @@ included, has opened, so the non-overlap holds whatever the load. Five inverters
 on each side set the P1E lead and the non-overlap. P1E falls on the buffered CLK edge directly and
 leads P1 by two gate delays plus the chain. The cell is typed out by cells/lerhold_clkgen.py.
 
+12-bit range
+------------
+
+R12 high selects the 12-bit range at the same clock, input and load. Slice B then samples beside
+slice A on each side, and its bank of 16 MIM units joins the summing node through the range switch,
+so Cs doubles to 32 units, the gain stays Cs/Cs = 1 and β rises. Every row of the specification
+runs with R12 low, in the 10-bit range. Slice B takes the outer rows of the capacitor array
+(Layout, below).
+
+.. list-table:: Slice B of the P side, which the N side mirrors
+   :header-rows: 1
+   :widths: 18 18 46 18
+
+   * - part
+     - between
+     - devices
+     - gate
+   * - boot B
+     - INP, SPB
+     - lerhold_boot, the cell of slice A
+     - P1R, P1RB
+   * - bank B
+     - SPB, XPB
+     - 16 MIM units of 7 µm × 7 µm
+     - none
+   * - range switch
+     - XPB, XP
+     - nfet_01v8_lvt 12/0.15 µm
+     - R12L
+   * - island park
+     - XPB, VCMI
+     - nfet_01v8 1/0.15 µm
+     - R12LB
+   * - plate park
+     - SPB, VCMO
+     - nfet_01v8_lvt 1/0.15 µm and pfet_01v8_lvt 1/0.35 µm
+     - R12LB, R12L
+   * - flip B
+     - SPB, OUTP
+     - nfet_01v8_lvt 48/0.15 µm and pfet_01v8_lvt 100/0.35 µm
+     - P2R, P2RB
+   * - test track
+     - SPB, VCMO
+     - the transmission gate of SP in lerhold_testnet
+     - P1T, P1TB
+
+In the 12-bit range the range switch stays closed, so XPB is part of the island. P1E resets XP and
+XPB together in track and fixes the charge of both banks when it opens, boot B samples while P1R is
+high, and flip B closes with flip A while P2R is high. In hold the two flip switches are parallel
+branches, each in series with its own bank, and the model takes them as one switch,
+R5 = Σn²R/(Σn)² over the units n of each slice. In the 10-bit range boot B, flip B and the range
+switch are open, XPB is parked at VCMI and SPB at VCMO, and slice B adds only the capacitance of
+its off switches and its wiring. On each output that is 200 fF at tt against a budget of 150 fF
+(flip bench output_load_pf, ``signoff sim ... flip --corner tt`` on the extracted core of commit
+9737be1 against that of commit 54072ef, DR35). Flip B is smaller than flip A, whose halves are 84
+and 170 µm wide, and its metal path is estimated under Flip path wiring, below.
+
+Slice B is switched at the summing node because the other places fail. A switch between SP and
+the input plate of bank B would sit unbootstrapped in the sampling path, bank B left on SP in the
+10-bit range would load each output with another 1.6 pF in hold and cost the 10-bit settling row,
+and bank B on XP with its input plate parked would cut β.
+
+The range switch is in series with bank B inside the hold loop, and while the OTA slews the
+summing node moves over 0.41-0.76 V at ss_cold. A regular-Vt NMOS loses its overdrive near the top
+of that range (DR36), so the switch is a low-Vt device sized for R·Cs_B ≤ 0.5 ns over the whole
+range at ss_cold. That keeps the time constant of bank B small against that of the loop. No bench
+prints the switch's resistance, and the bound is shown through row settling_12.
+
+R12 passes through a two-latch flip-flop like TE and TSEL. The master follows R12 while a hold
+phase is closed, and the slave takes its value once every hold phase has opened, before the track
+phases start. The slave's buffered outputs are R12L and R12LB, which hold the range, park and load
+switches, and R12R, which gates the phases of slice B. P1R is P1S gated by R12, so boot B stays
+open in test mode as boot A does, and P2R is P2 gated by R12. The done gates of the non-overlap
+pair wait for P1RB and P2RB as well, so slice B keeps the non-overlap of slice A. A change of R12
+at any time therefore takes effect at the start of the next track phase. R12L and R12LB must be
+within 10 % of their rails 5 ns after the rising CLK edge (row range_level), which leaves the
+islands and the output reset the rest of the track phase. P1E then resets both islands, so the
+differential part of the first hold in the new range is clean, and the restart bench counts the
+holds until the common mode has followed as well (row range_change).
+
+A second output load switches in with R12. Twelve MIM units run from OUTP to LOADP and twelve from
+OUTN to LOADN, and in the 12-bit range a low-Vt transmission gate on R12L and R12LB joins LOADP to
+LOADN. The joined centre sits at the output common mode, so the load adds 12 units (1.1 to 1.4 pF
+over the corners) to each side in the differential mode and nothing in the common mode. In the
+10-bit range the gate is open and a small transmission gate shorts each half to its own output, so
+the units hold no charge and add only their plates' and the switches' parasitics. Flip B's own
+capacitance counts in the 12-bit load too. The plan let the OTA current step up with R12 where the
+design needs it. lerhold_bias takes R12L and R12LB for that, but no device in it uses them, so the
+OTA runs at the same current in both ranges.
+
+The test capacitors stay at two units a side, so in the 12-bit range the test step is
++2(Ct/Cs)(REFP − REFN) = +2 · (2/32) · 0.8 V = +0.10 V, a design ratio of 0.125, and Ct/Cs is
+1/16. The testmode bench writes the level of R12 beside its figures, and lerhold.measure takes the
+design ratio from it, 0.25 at 0 and 0.125 at VDD. A level more than 10 % of VDD from both fails.
+
+The 12-bit rows rerun the benches with the parameter r12 = 1. Each bench then measures both slices:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - bench
+     - at r12 = 1
+   * - sine, step, testmode, stress, startup
+     - R12 held high through rdig, so the whole circuit runs both slices as in use
+   * - clkgen, restart
+     - R12 starts high, turns low mid-track and comes back mid-hold
+   * - noise
+     - the track run drives SPB and SNB with SP and SN, and Cs is taken from the charge of all four
+       plates
+   * - loop
+     - the probe source that breaks the loop in series with Cs A also breaks it in series with
+       bank B on XPB and XNB, and the plates of both slices are averaged
+   * - ratio
+     - P2R, R12L and their complements set for the 12-bit range, Ct/Cs against 1/16
+   * - flip
+     - slice B's plates driven like SP and SN, flip_b_rmax_ohm and flip_b_rmid_ohm printed beside
+       flip A's figures
+   * - model
+     - the ota, flip and noise decks at the corner with r12, Cs of both slices from the noise deck,
+       and flip A and flip B as one switch weighted by their units
+   * - testnet
+     - SPB and SNB start from the test hold like SP and SN (at VCMO in the 10-bit range)
+   * - ota, bias
+     - R12L and R12LB driven, which the bias block does not use
+
 Layout
 ------
 
