@@ -352,6 +352,41 @@ for both ramps and reads 20 µs. At ss_hot leakage starts it, 4.3 µs after t_90
 and before t_90 on the slow one, which meets the row, so the fault is caught at the other three
 corners (``signoff sim`` of the bias bench on a patched copy, schematic).
 
+Restart of the common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switched-capacitor CMFB gives VCMFB no DC path. With the clock stopped in hold the outputs
+drift to a rail, and once the clock starts the refresh capacitors take many cycles to bring the
+common mode back. At ff, 1.98 V and 125 °C each track edge meanwhile kicked SP above VDD, which
+failed the stress row, and the first holds after a clock start were invalid (DR29).
+
+A small continuous-time loop therefore holds the output common mode while the clock is stopped.
+On each side an NMOS pair (nfet_01v8_lvt, 2/2 µm) compares one output with VCMO, and a PMOS mirror
+returns the current of the output devices to VCMFB, where the VCMO devices sink theirs, about
+3 µS in all. With one pair a side a differential swing steers no common-mode current. Each tail
+is a long NMOS on VBN of about 150 nA behind a switch on the node idle.
+
+A stopped-clock detector drives idle. A PMOS on P1B charges one MIM unit (node ticks) to VDD in
+every track phase, and two NMOS of 0.42/8 µm in series on VBN drain it in about a microsecond, so
+idle, an inverter on ticks, rises only when no track phase has come for about that long. At the
+operating point ticks is empty and idle high, so the loop also gives the operating point of the
+whole-circuit benches a defined output common mode. A single sink of L = 20 µm and tails of
+L = 12 µm left that operating point unsolved at ss_cold and ss_hot, and two sinks of L = 8 µm in
+series with tails of L = 8 µm converge at every corner (failure list, Long devices with no
+operating point).
+
+While the clock runs the loop is off. The drive of a pair falls with the differential swing, so
+a loop that was always on moved the common mode with the signal and cost SFDR, although it brought
+the first valid hold after a clock start to the third or fourth (failure list, Outputs at a rail
+after a clock stop). In the benches that hold the phases static in hold (noise, loop, ratio and
+flip) P1B is high, so the loop is on in their hold runs.
+
+lerhold.stress judges the device voltages from the first edge of the switch's clock, not from
+1 µs on, so the kicks of a restart count, and the stress row runs on the ff_cold corner at −40 °C
+and at 125 °C. The restart bench (Verification, below) stops the whole circuit in hold for 2 µs
+and counts the holds until the output is valid once the clock starts. Rows clock_start at every
+corner and clock_start_hot on the ff corner at 125 °C allow at most five.
+
 Clock generator
 ---------------
 
