@@ -813,55 +813,74 @@ Verification
      - whole circuit, 4 µs of sampling, then 128 samples of 4.765625 MHz at full scale read 1 ns
        before each rising CLK edge, coherent FFT with no window (lerhold.spectrum); output common
        mode against VCMO at the same instants
-     - sfdr_db, power_mw, cm_err_mv
+     - sfdr_db, power_mw, cm_err_mv (row output_cm at every corner; rows sfdr_12,
+       sfdr_12_mismatch and power_12)
    * - step
      - whole circuit, −0.8 V then +0.8 V differential, hold stretched to 250 ns (lerhold.measure)
-     - settle_err_mv
+     - settle_err_mv (row settling_12)
    * - testmode
      - whole circuit, 4 µs of sampling at +0.2 V differential, TE high mid-hold with TSEL low for
        three cycles, then TSEL high mid-hold for three with the input turned to −0.2 V
-       (lerhold.measure)
-     - ratio_err_pct
+       (lerhold.measure), design ratio from the level of R12
+     - ratio_err_pct (row test_step_12 against 0.125)
    * - startup
      - whole circuit, running current from an operating point, then fast and slow supply ramps
        (lerhold.measure)
      - t_start_us twice
    * - noise
      - core, test network and bias in hold with static phases and servoed 100 GΩ DC paths
-     - vn_in_uv
+     - vn_in_uv (rows noise_12 and noise_12_stretch)
    * - loop
      - the same, with the differential loop broken at Cs and the common-mode loop at VCMFB
-     - pm_dm_deg, pm_cm_deg
+     - pm_dm_deg, pm_cm_deg (rows pm_dm_12 and pm_cm_12)
    * - clkgen
-     - whole circuit as the load, TE and TSEL toggled mid-track and mid-hold; P1S read over the
-       track phases that TE, retimed, has reached
-     - p1e_lead_ps, gap_ps, p1s_test_pct
+     - whole circuit as the load, TE, TSEL and R12 toggled mid-track and mid-hold; P1S and P1R
+       read over the track phases that TE, retimed, has reached; widths of P1S, P1T and P2T against
+       P1 and P2, of P1R against P1S and of P2R against P2; R12L and R12LB after each change of
+       range
+     - p1e_lead_ps, gap_ps, p1s_test_pct, p1r_test_pct, retime_err_ps, r12l_settle_ns (rows
+       p1e_lead_12, gap_12, p1r_test, retime and range_level)
    * - stress
-     - whole circuit at ff_cold, a steady 1.35 V input, then full-scale samples of alternating sign
-       (lerhold.stress)
-     - vmax_v twice
+     - whole circuit on the ff_cold corner at −40 °C and 125 °C, a steady 1.35 V input, then
+       full-scale samples of alternating sign, judged from the first clock edge (lerhold.stress)
+     - vmax_v twice (row stress)
+   * - restart
+     - whole circuit held in hold for 2 µs from its operating point, then clocked at a fixed
+       +0.4 V differential input; R12 turned to the other range mid-track after 28 holds and back
+       mid-hold 12 holds later; output read 1 ns before each rising CLK edge, valid within the
+       range's settling limit (0.78 mV or 0.195 mV) of its steady value with the common mode within
+       20 mV of VCMO (lerhold.restart)
+     - start_holds, change_holds twice (rows clock_start, clock_start_hot and range_change)
    * - flip
      - core in hold with the outputs forced over VDD/2 ± 0.4 V, small-signal current through the
        flip switch at 1 kHz; then at VCMO, and the capacitance on each output at 1 MHz with the
        islands at AC ground
-     - flip_rmax_ohm, flip_rmid_ohm, output_load_pf, island_load_pf (no row)
+     - flip_rmax_ohm, flip_rmid_ohm, output_load_pf, island_load_pf, and at r12 = 1
+       flip_b_rmax_ohm and flip_b_rmid_ohm (no row)
    * - ratio
      - core, test network and bias in hold as in the noise bench, REFP and REFN driven
        differentially at 1 kHz, output step against the test plates' step
-     - cap_ratio_err_pct (row cap_ratio, fault F1)
+     - cap_ratio_err_pct (row cap_ratio, fault F1; row cap_ratio_12 against 1/16)
    * - model
      - command bench (lerhold.model): the ota, flip and noise decks at the corner, then the model
-     - noise_err_pct (row model_noise) and the model's own figures
+     - noise_err_pct (rows model_noise and model_noise_12), hold_err_pct, and the model's own
+       figures
    * - bias
      - bias block alone with the OTA's gates as load, running current from an operating point,
        then fast and slow supply ramps (lerhold.measure)
      - t_start_us twice (row bias_startup)
-   * - boot, ota, testnet
+   * - testnet
+     - test network alone with 1.6 pF on each input plate, a test hold and then a test track;
+       charge moved onto the held summing nodes, and the plates' spread 5 ns into the test track
+     - ct_ff, settle_5ns_pct (row testnet_settle), sp_spread_5ns_mv, spb_spread_5ns_mv
+   * - boot, ota
      - block checks with no rows; the ota bench also writes the OTA's differential input-referred
        spectrum from 1 kHz to 10 GHz for the model
-     - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew, Ct
+     - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew
 
-The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
+Rows whose names end in _12 and row p1r_test run their bench with r12 = 1 (12-bit range, above),
+and rows retime and range_level run it with r12 = 0 and 1. The noise and loop benches hold XP and XN at VCMI through their servoed DC
+paths. In the clocked
 circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
 corners, where VCMO is 0.81 V. The benches do not model that shift.
 
