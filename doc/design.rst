@@ -539,20 +539,26 @@ that both halves use: P1, P1B, P2, P2B, VDD, OUTP, OUTN, VSS, XP and XN, with VS
 outputs and the summing nodes. Nets that only one half uses end on metal2 at the channel edge,
 where their ports are labelled. P1EB, which no device of the core uses, is a lone port pad.
 
-The array holds 2 × 18 active units inside a ring of dummy units, 80 units in all:
+The array holds 68 active units and four inner dummies inside a ring of dummy units, 120 units in
+all:
 
 ::
 
    DDDDDDDDDDDDDDDDDDDD
-   DNNNNNNNNTSPPPPPPPPD       P Cs+   N Cs-   S Ct+   T Ct-   D dummy
+   DnnnnnnnnDDppppppppD       P Cs A+   N Cs A-   p Cs B+   n Cs B-
+   DNNNNNNNNTSPPPPPPPPD       S Ct+     T Ct-     D dummy
    DPPPPPPPPSTNNNNNNNND
+   DppppppppDDnnnnnnnnD
    DDDDDDDDDDDDDDDDDDDD
 
-Cs+, Cs−, Ct+ and Ct− share one centroid, and Ct sits at the centre. Each summing node runs on
-one metal4 track between the rows, and the two tracks swap at the centre line. Every top-plate
+Slice A and Ct keep the middle rows around one channel, and Ct sits at the centre. Each summing
+node runs on one metal4 track in that channel, and the two tracks swap at the centre line. Slice B
+takes the outer rows, each facing a channel of its own, with its halves crossed the same way, so
+all six groups share one centroid. Every top-plate
 contact is a small pad inside capm, so the fringe of a contact scales Ct and Cs alike. Dummy
 units and dummy transistors have every terminal on VSS or VDD and are dropped by LVS. The flip,
-P1E and reset switches sit below the array's plate buses. In the amplifier the input pair (24
+P1E and reset switches sit below the array's plate buses, with the range, park and flip B
+switches beside them. In the amplifier the input pair (24
 fingers of 10 µm a side), the sinks and the top sources are interdigitated in ABBA units with a
 dummy at each row end, and the P and N halves are mirrored about the centre line. The pair has its
 own n-well tied to the tail.
@@ -564,6 +570,12 @@ did not change. Alternate units swap their plates and the right column mirrors t
 outputs swapped, so each output carries seven top plates and seven bottom plates. Each output
 track runs the whole channel and crosses the array stub of the far summing node once (0.19 fF), so
 XP and XN see both outputs alike.
+
+The 12-bit load stands outside the 14-unit load in two columns of six units on each side, LOADP on
+the OUTP side and LOADN on the OUTN side. Each unit has its bottom plate on the output and its top
+plate on its half. The lines of LOADP and LOADN run below the devices, each next to its own
+output, because in the 10-bit range each half follows its output and a capacitance between the
+halves would count twice on each output (failure list, Halves of the 12-bit load side by side).
 
 Extracted wiring against the layout budgets, from the ``signoff run signoff/core.toml`` of the
 drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
