@@ -235,7 +235,7 @@ The terms, each differential:
 - flip switch in the loop's band: 4kT·R5 ∫|f5|² df twice, with f5 and the denominator of eq. 4.24
   evaluated as they stand (R4·C1 ≠ R5·C2 here, so the closed form of eqs. 4.29 to 4.31 does not
   apply, DR11);
-- OTA: ∫ S(f)·|N(s)/D(s)|² df from 1 kHz to 10 GHz, the band of the noise estimate, where N(s) is
+- OTA: ∫ S(f)·\|N(s)/D(s)\|² df from 1 kHz to 10 GHz, the band of the noise estimate, where N(s) is
   the input term of eq. 4.21 and D(s) the same denominator. Above ω_u the OTA bench's
   input-referred density rises only because its transconductance lags behind the folding node,
   and in hold the same noise reaches the output as the same current into the same load, so the
@@ -313,7 +313,7 @@ Settling
 --------
 
 The step bench stretches the measured hold to 250 ns and takes the error as
-|OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
+\|OUT(t0 + 45 ns) − OUT(t0 + 200 ns)\|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
 tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). With the output load the OTA
 sees 5.4 to 6.3 pF per side in hold, so its slew rate there is 17.7 V/µs at ss_hot and the
 differential loop crosses over at 34 MHz (model bench and loop bench, 125 °C). On the step trace

@@ -85,7 +85,7 @@ Plan
      - A 2.0 V limit between any two terminals cannot hold in a bootstrapped switch, and nothing
        measured device voltages.
      - serious
-     - |Vgs|, |Vgd| and |Vds| ≤ 1.98 V with the main switch's gate-to-bulk voltage excluded while
+     - \|Vgs\|, \|Vgd\| and \|Vds\| ≤ 1.98 V with the main switch's gate-to-bulk voltage excluded while
        inverted. The protection device sits at VDD during the on phase.
      - stress row at ff_cold
    * - DR11
