@@ -470,7 +470,7 @@ switches, and R12R, which gates the phases of slice B. P1R is P1S gated by R12, 
 open in test mode as boot A does, and P2R is P2 gated by R12. The done gates of the non-overlap
 pair wait for P1RB and P2RB as well, so slice B keeps the non-overlap of slice A. A change of R12
 at any time therefore takes effect at the start of the next track phase. R12L and R12LB must be
-within 10 % of their rails 5 ns after the rising CLK edge (row range_level), which leaves the
+within 10 % of their rails no later than 5 ns after the rising CLK edge (row range_level), which leaves the
 islands and the output reset the rest of the track phase. P1E then resets both islands, so the
 differential part of the first hold in the new range is clean, and the restart bench counts the
 holds until the common mode has followed as well (row range_change).
@@ -891,8 +891,9 @@ Verification
      - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew
 
 Rows whose names end in _12 and row p1r_test run their bench with r12 = 1 (12-bit range, above),
-and rows retime and range_level run it with r12 = 0 and 1. The noise and loop benches hold XP and XN at VCMI through their servoed DC
-paths. In the clocked
+and rows retime and range_level run it with r12 = 0 and 1.
+
+The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
 circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
 corners, where VCMO is 0.81 V. The benches do not model that shift.
 
