@@ -258,7 +258,7 @@ Drawn core
 
 The drawn core, its layout scripts and extraction, the model and the figures of the CI run were
 read against the specification, and the stress bench was run once at ff, 1.98 V and 125 °C.
-DR26 to DR28 above came from the same reading.
+DR26 to DR28, above, are the project's own findings.
 
 .. list-table::
    :header-rows: 1
@@ -341,9 +341,8 @@ of the 12-bit range were then built to it.
        islands XPB and XNB. The noise bench drives SPB and SNB with SP and SN in its track run and
        adds the charge of all four plates. The model reads Cs of both slices from that deck and
        takes flip A and flip B as one switch weighted by the units of each slice,
-       R5 = Σn²R/(Σn)². The testmode deck writes the level
-       of R12, from which the measure takes 0.25 or 0.125, and the ratio bench holds Ct/Cs
-       against 1/16 in the 12-bit range.
+       R5 = Σn²R/(Σn)². The testmode deck writes the level of R12, from which the measure takes
+       0.25 or 0.125, and the ratio bench holds Ct/Cs against 1/16 in the 12-bit range.
      - pm_dm_12, pm_cm_12, noise_12, model_noise_12, test_step_12 and cap_ratio_12 rows,
        tests/test_measure.py (design ratio of each range, a level between the two fails),
        tests/test_model.py (flip switches of two slices, units counted between two nets, r12
@@ -356,9 +355,9 @@ of the 12-bit range were then built to it.
        7-8 is dominated elsewhere.
      - serious
      - The budget is track 71 µV, OTA 90 µV from more output load with the current to drive it,
-       switches 20 µV and bias 18 µV, 118 µV in all. As built, only the load steps with R12:
-       12 MIM units from each output to a centre joined in the 12-bit range. The bias block holds
-       no current step, so the OTA runs at its 10-bit current in both ranges.
+       switches 20 µV and bias 18 µV, 118 µV in all. As built, only the load steps with R12, by
+       12 MIM units from each output to a centre that is joined in the 12-bit range. The bias
+       block holds no current step, so the OTA runs at its 10-bit current in both ranges.
      - noise_12 row at 125 °C and its stretch row noise_12_stretch, model_noise_12 row
    * - DR35
      - A flip B as large as flip A puts 108-129 fF on each output when off, against a 50 fF
@@ -366,9 +365,9 @@ of the 12-bit range were then built to it.
      - lesser
      - The off budget is 150 fF, about 0.08 mV more 10-bit settling at ss_hot, and flip B counts
        in the 12-bit load. Flip B is built smaller than flip A, with NMOS and PMOS halves of 48
-       and 100 µm against 84 and 170 µm. Slice B as drawn still adds 200 fF to each output in the 10-bit range (flip bench
-       output_load_pf at tt, ``signoff sim`` on the extracted core of commit 9737be1 against that
-       of commit 54072ef), so the budget is missed.
+       and 100 µm against 84 and 170 µm. Slice B as drawn still adds 200 fF to each output in the
+       10-bit range (flip bench output_load_pf at tt, ``signoff sim`` on the extracted core of
+       commit 9737be1 against that of commit 54072ef), so the budget is missed.
      - settling row in the 10-bit range, flip bench output_load_pf (no row)
    * - DR36
      - The summing node moves by −0.36 V and +0.23 V while the OTA slews, so a regular-Vt range
