@@ -470,10 +470,10 @@ switches, and R12R, which gates the phases of slice B. P1R is P1S gated by R12, 
 open in test mode as boot A does, and P2R is P2 gated by R12. The done gates of the non-overlap
 pair wait for P1RB and P2RB as well, so slice B keeps the non-overlap of slice A. A change of R12
 at any time therefore takes effect at the start of the next track phase. R12L and R12LB must be
-within 10 % of their rails no later than 5 ns after the rising CLK edge (row range_level), which leaves the
-islands and the output reset the rest of the track phase. P1E then resets both islands, so the
-differential part of the first hold in the new range is clean, and the restart bench counts the
-holds until the common mode has followed as well (row range_change).
+within 10 % of their rails no later than 5 ns after the rising CLK edge (row range_level), which
+leaves the islands and the output reset the rest of the track phase. P1E then resets both islands,
+so the differential part of the first hold in the new range is clean, and the restart bench counts
+the holds until the common mode has followed as well (row range_change).
 
 A second output load switches in with R12. Twelve MIM units run from OUTP to LOADP and twelve from
 OUTN to LOADN, and in the 12-bit range a low-Vt transmission gate on R12L and R12LB joins LOADP to
