@@ -4,7 +4,8 @@ Design description
 lerhold is a fully differential flip-around track-and-hold for the shared 10-bit, 10 MS/s readout
 ADC of a CMOS image sensor, built from the 1.8 V devices of SKY130. Each input is sampled on
 Cs = 16 MIM units through a bootstrapped switch. In hold the same capacitor is flipped around a
-folded-cascode OTA, so the gain is one and the feedback factor is high. The core (OTA, CMFB,
+folded-cascode OTA, so the gain is one and the feedback factor is high. With R12 high a second
+slice joins the first on each side for a 12-bit range at the same rate. The core (OTA, CMFB,
 capacitor array and its switches) is drawn and every bench that holds it simulates its extraction.
 The other blocks are schematics with junction areas. Each figure below names its run and its
 source. A run named ``signoff sim ... --corner C`` was made with
@@ -27,6 +28,11 @@ of hold, and the differential output steps by +2(Ct/Cs)(REFP − REFN) = +0.20 V
 takes TE and TSEL through a two-latch flip-flop that changes only when the hold phases have opened,
 so a tester edge never cuts a phase short or lands inside a hold.
 
+R12 selects the range. With R12 low the circuit runs the 10-bit range described above, and the
+second slice of each side (slice B) is parked. With R12 high slice B samples beside slice A, so Cs
+doubles to 32 units while the gain stays one, and a second output load joins the first. R12 is
+retimed like TE and takes effect at the start of the next track phase (12-bit range, below).
+
 Blocks
 ------
 
@@ -45,23 +51,29 @@ Blocks
      - folded cascode with a pfet_01v8_lvt pair
    * - lerhold_cmfb
      - VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B
-     - switched-capacitor CMFB, Cc = Cr = one MIM unit per side
+     - switched-capacitor CMFB, Cc = Cr = one MIM unit per side, with a stopped-clock detector
+       and a continuous-time loop that holds the common mode while the clock is stopped
    * - lerhold_bias
-     - VDD VSS VBP VBPC VBNC VBN VCMO VCMI
-     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers
+     - VDD VSS VBP VBPC VBNC VBN VCMO VCMI R12L R12LB
+     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers (R12L
+       and R12LB are not used inside)
    * - lerhold_clkgen
-     - VDD VSS CLK TE TSEL P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB
-     - static CMOS non-overlap generator with the early phase and the TE/TSEL flip-flops
+     - VDD VSS CLK TE TSEL R12 P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB P1R P1RB P2R
+       P2RB R12L R12LB
+     - static CMOS non-overlap generator with the early phase and the TE, TSEL and R12 flip-flops
    * - lerhold_testnet
-     - VDD VSS TP TN SP SN REFP REFN VCMO P1T P1TB P2T P2TB
-     - reference switches of the test plates TP and TN, common-mode switches of SP and SN
+     - VDD VSS TP TN SP SN SPB SNB REFP REFN VCMO P1T P1TB P2T P2TB
+     - reference switches of the test plates TP and TN, common-mode switches of SP, SN, SPB and
+       SNB
    * - lerhold_core
-     - VDD VSS SP SN TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2 P2B
-     - OTA, CMFB, Cs± of 16 MIM units and Ct± of two in one array, P1E, flip and reset switches,
-       an output load of 14 MIM units
+     - VDD VSS SP SN SPB SNB TP TN XP XN OUTP OUTN VBP VBPC VBNC VBN VCMO VCMI P1E P1EB P1 P1B P2
+       P2B P2R P2RB R12L R12LB
+     - OTA, CMFB, Cs A± and Cs B± of 16 MIM units each and Ct± of two in one array, P1E, flip,
+       reset, range and park switches, an output load of 14 MIM units and the 12-bit load of
+       2 × 12 units
    * - lerhold
-     - VDD VSS INP INN OUTP OUTN CLK TE TSEL REFP REFN
-     - top level
+     - VDD VSS INP INN OUTP OUTN CLK TE TSEL R12 REFP REFN
+     - top level, with two bootstrapped switches on each input
 
 Noise-aware sizing
 ------------------
@@ -223,7 +235,7 @@ The terms, each differential:
 - flip switch in the loop's band: 4kT·R5 ∫|f5|² df twice, with f5 and the denominator of eq. 4.24
   evaluated as they stand (R4·C1 ≠ R5·C2 here, so the closed form of eqs. 4.29 to 4.31 does not
   apply, DR11);
-- OTA: ∫ S(f)·|N(s)/D(s)|² df from 1 kHz to 10 GHz, the band of the noise estimate, where N(s) is
+- OTA: ∫ S(f)·\|N(s)/D(s)\|² df from 1 kHz to 10 GHz, the band of the noise estimate, where N(s) is
   the input term of eq. 4.21 and D(s) the same denominator. Above ω_u the OTA bench's
   input-referred density rises only because its transconductance lags behind the folding node,
   and in hold the same noise reaches the output as the same current into the same load, so the
@@ -301,7 +313,7 @@ Settling
 --------
 
 The step bench stretches the measured hold to 250 ns and takes the error as
-|OUT(t0 + 45 ns) − OUT(t0 + 200 ns)|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
+\|OUT(t0 + 45 ns) − OUT(t0 + 200 ns)\|, with t0 the falling CLK edge. From CLK to P2 takes 1.8 ns at
 tt and 2.6 ns at ss_hot (clkgen bench, whole circuit as the load). With the output load the OTA
 sees 5.4 to 6.3 pF per side in hold, so its slew rate there is 17.7 V/µs at ss_hot and the
 differential loop crosses over at 34 MHz (model bench and loop bench, 125 °C). On the step trace
@@ -340,6 +352,41 @@ for both ramps and reads 20 µs. At ss_hot leakage starts it, 4.3 µs after t_90
 and before t_90 on the slow one, which meets the row, so the fault is caught at the other three
 corners (``signoff sim`` of the bias bench on a patched copy, schematic).
 
+Restart of the common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switched-capacitor CMFB gives VCMFB no DC path. With the clock stopped in hold the outputs
+drift to a rail, and once the clock starts the refresh capacitors take many cycles to bring the
+common mode back. At ff, 1.98 V and 125 °C each track edge meanwhile kicked SP above VDD, which
+failed the stress row, and the first holds after a clock start were invalid (DR29).
+
+A small continuous-time loop therefore holds the output common mode while the clock is stopped.
+On each side an NMOS pair (nfet_01v8_lvt, 2/2 µm) compares one output with VCMO, and a PMOS mirror
+returns the current of the output devices to VCMFB, where the VCMO devices sink theirs, about
+3 µS in all. With one pair a side a differential swing steers no common-mode current. Each tail
+is a long NMOS on VBN of about 150 nA behind a switch on the node idle.
+
+A stopped-clock detector drives idle. A PMOS on P1B charges one MIM unit (node ticks) to VDD in
+every track phase, and two NMOS of 0.42/8 µm in series on VBN drain it in about a microsecond, so
+idle, an inverter on ticks, rises only when no track phase has come for about that long. At the
+operating point ticks is empty and idle high, so the loop also gives the operating point of the
+whole-circuit benches a defined output common mode. A single sink of L = 20 µm and tails of
+L = 12 µm left that operating point unsolved at ss_cold and ss_hot, and two sinks of L = 8 µm in
+series with tails of L = 8 µm converge at every corner (failure list, Long devices with no
+operating point).
+
+While the clock runs the loop is off. The drive of a pair falls with the differential swing, so
+a loop that was always on moved the common mode with the signal and cost SFDR, although it brought
+the first valid hold after a clock start to the third or fourth (failure list, Outputs at a rail
+after a clock stop). In the benches that hold the phases static in hold (noise, loop, ratio and
+flip) P1B is high, so the loop is on in their hold runs.
+
+lerhold.stress judges the device voltages from the first edge of the switch's clock, not from
+1 µs on, so the kicks of a restart count, and the stress row runs on the ff_cold corner at −40 °C
+and at 125 °C. The restart bench (Verification, below) stops the whole circuit in hold for 2 µs
+and counts the holds until the output is valid once the clock starts. Rows clock_start at every
+corner and clock_start_hot on the ff corner at 125 °C allow at most five.
+
 Clock generator
 ---------------
 
@@ -347,6 +394,132 @@ Each side of the cross-coupled NAND pair waits until every phase of the other fa
 included, has opened, so the non-overlap holds whatever the load. Five inverters at L = 0.25 µm
 on each side set the P1E lead and the non-overlap. P1E falls on the buffered CLK edge directly and
 leads P1 by two gate delays plus the chain. The cell is typed out by cells/lerhold_clkgen.py.
+
+12-bit range
+------------
+
+R12 high selects the 12-bit range at the same clock, input and load. Slice B then samples beside
+slice A on each side, and its bank of 16 MIM units joins the summing node through the range switch,
+so Cs doubles to 32 units, the gain stays Cs/Cs = 1 and β rises. Every row of the specification
+runs with R12 low, in the 10-bit range. Slice B takes the outer rows of the capacitor array
+(Layout, below).
+
+.. list-table:: Slice B of the P side, which the N side mirrors
+   :header-rows: 1
+   :widths: 18 18 46 18
+
+   * - part
+     - between
+     - devices
+     - gate
+   * - boot B
+     - INP, SPB
+     - lerhold_boot, the cell of slice A
+     - P1R, P1RB
+   * - bank B
+     - SPB, XPB
+     - 16 MIM units of 7 µm × 7 µm
+     - none
+   * - range switch
+     - XPB, XP
+     - nfet_01v8_lvt 12/0.15 µm
+     - R12L
+   * - island park
+     - XPB, VCMI
+     - nfet_01v8 1/0.15 µm
+     - R12LB
+   * - plate park
+     - SPB, VCMO
+     - nfet_01v8_lvt 1/0.15 µm and pfet_01v8_lvt 1/0.35 µm
+     - R12LB, R12L
+   * - flip B
+     - SPB, OUTP
+     - nfet_01v8_lvt 48/0.15 µm and pfet_01v8_lvt 100/0.35 µm
+     - P2R, P2RB
+   * - test track
+     - SPB, VCMO
+     - the transmission gate of SP in lerhold_testnet
+     - P1T, P1TB
+
+In the 12-bit range the range switch stays closed, so XPB is part of the island. P1E resets XP and
+XPB together in track and fixes the charge of both banks when it opens, boot B samples while P1R is
+high, and flip B closes with flip A while P2R is high. In hold the two flip switches are parallel
+branches, each in series with its own bank, and the model takes them as one switch,
+R5 = Σn²R/(Σn)² over the units n of each slice. In the 10-bit range boot B, flip B and the range
+switch are open, XPB is parked at VCMI and SPB at VCMO, and slice B adds only the capacitance of
+its off switches and its wiring. On each output that is 200 fF at tt against a budget of 150 fF
+(flip bench output_load_pf, ``signoff sim ... flip --corner tt`` on the extracted core of commit
+9737be1 against that of commit 54072ef, DR35). Flip B is smaller than flip A, whose halves are 84
+and 170 µm wide, and its metal path is estimated under Flip path wiring, below.
+
+Slice B is switched at the summing node because the other places fail. A switch between SP and
+the input plate of bank B would sit unbootstrapped in the sampling path, bank B left on SP in the
+10-bit range would load each output with another 1.6 pF in hold and cost the 10-bit settling row,
+and bank B on XP with its input plate parked would cut β.
+
+The range switch is in series with bank B inside the hold loop, and while the OTA slews the
+summing node moves over 0.41-0.76 V at ss_cold. A regular-Vt NMOS loses its overdrive near the top
+of that range (DR36), so the switch is a low-Vt device sized for R·Cs_B ≤ 0.5 ns over the whole
+range at ss_cold. That keeps the time constant of bank B small against that of the loop. No bench
+prints the switch's resistance, and the bound is shown through row settling_12.
+
+R12 passes through a two-latch flip-flop like TE and TSEL. The master follows R12 while a hold
+phase is closed, and the slave takes its value once every hold phase has opened, before the track
+phases start. The slave's buffered outputs are R12L and R12LB, which hold the range, park and load
+switches, and R12R, which gates the phases of slice B. P1R is P1S gated by R12, so boot B stays
+open in test mode as boot A does, and P2R is P2 gated by R12. The done gates of the non-overlap
+pair wait for P1RB and P2RB as well, so slice B keeps the non-overlap of slice A. A change of R12
+at any time therefore takes effect at the start of the next track phase. R12L and R12LB must be
+within 10 % of their rails no later than 5 ns after the rising CLK edge (row range_level), which
+leaves the islands and the output reset the rest of the track phase. P1E then resets both islands,
+so the differential part of the first hold in the new range is clean, and the restart bench counts
+the holds until the common mode has followed as well (row range_change).
+
+A second output load switches in with R12. Twelve MIM units run from OUTP to LOADP and twelve from
+OUTN to LOADN, and in the 12-bit range a low-Vt transmission gate on R12L and R12LB joins LOADP to
+LOADN. The joined centre sits at the output common mode, so the load adds 12 units (1.1 to 1.4 pF
+over the corners) to each side in the differential mode and nothing in the common mode. In the
+10-bit range the gate is open and a small transmission gate shorts each half to its own output, so
+the units hold no charge and add only their plates' and the switches' parasitics. Flip B's own
+capacitance counts in the 12-bit load too. The plan let the OTA current step up with R12 where the
+design needs it. lerhold_bias takes R12L and R12LB for that, but no device in it uses them, so the
+OTA runs at the same current in both ranges.
+
+The test capacitors stay at two units a side, so in the 12-bit range the test step is
++2(Ct/Cs)(REFP − REFN) = +2 · (2/32) · 0.8 V = +0.10 V, a design ratio of 0.125, and Ct/Cs is
+1/16. The testmode bench writes the level of R12 beside its figures, and lerhold.measure takes the
+design ratio from it, 0.25 at 0 and 0.125 at VDD. A level more than 10 % of VDD from both fails.
+
+The 12-bit rows rerun the benches with the parameter r12 = 1. Each bench then measures both slices:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - bench
+     - at r12 = 1
+   * - sine, step, testmode, stress, startup
+     - R12 held high through rdig, so the whole circuit runs both slices as in use
+   * - clkgen, restart
+     - R12 starts high, turns low mid-track and comes back mid-hold
+   * - noise
+     - the track run drives SPB and SNB with SP and SN, and Cs is taken from the charge of all four
+       plates
+   * - loop
+     - the probe source that breaks the loop in series with Cs A also breaks it in series with
+       bank B on XPB and XNB, and the plates of both slices are averaged
+   * - ratio
+     - P2R, R12L and their complements set for the 12-bit range, Ct/Cs against 1/16
+   * - flip
+     - slice B's plates driven like SP and SN, flip_b_rmax_ohm and flip_b_rmid_ohm printed beside
+       flip A's figures
+   * - model
+     - the ota, flip and noise decks at the corner with r12, Cs of both slices from the noise deck,
+       and flip A and flip B as one switch weighted by their units
+   * - testnet
+     - SPB and SNB start from the test hold like SP and SN (at VCMO in the 10-bit range)
+   * - ota, bias
+     - R12L and R12LB driven, which the bias block does not use
 
 Layout
 ------
@@ -366,20 +539,26 @@ that both halves use: P1, P1B, P2, P2B, VDD, OUTP, OUTN, VSS, XP and XN, with VS
 outputs and the summing nodes. Nets that only one half uses end on metal2 at the channel edge,
 where their ports are labelled. P1EB, which no device of the core uses, is a lone port pad.
 
-The array holds 2 × 18 active units inside a ring of dummy units, 80 units in all:
+The array holds 68 active units and four inner dummies inside a ring of dummy units, 120 units in
+all:
 
 ::
 
    DDDDDDDDDDDDDDDDDDDD
-   DNNNNNNNNTSPPPPPPPPD       P Cs+   N Cs-   S Ct+   T Ct-   D dummy
+   DnnnnnnnnDDppppppppD       P Cs A+   N Cs A-   p Cs B+   n Cs B-
+   DNNNNNNNNTSPPPPPPPPD       S Ct+     T Ct-     D dummy
    DPPPPPPPPSTNNNNNNNND
+   DppppppppDDnnnnnnnnD
    DDDDDDDDDDDDDDDDDDDD
 
-Cs+, Cs−, Ct+ and Ct− share one centroid, and Ct sits at the centre. Each summing node runs on
-one metal4 track between the rows, and the two tracks swap at the centre line. Every top-plate
+Slice A and Ct keep the middle rows around one channel, and Ct sits at the centre. Each summing
+node runs on one metal4 track in that channel, and the two tracks swap at the centre line. Slice B
+takes the outer rows, each facing a channel of its own, with its halves crossed the same way, so
+all six groups share one centroid. Every top-plate
 contact is a small pad inside capm, so the fringe of a contact scales Ct and Cs alike. Dummy
 units and dummy transistors have every terminal on VSS or VDD and are dropped by LVS. The flip,
-P1E and reset switches sit below the array's plate buses. In the amplifier the input pair (24
+P1E and reset switches sit below the array's plate buses, with the range, park and flip B
+switches beside them. In the amplifier the input pair (24
 fingers of 10 µm a side), the sinks and the top sources are interdigitated in ABBA units with a
 dummy at each row end, and the P and N halves are mirrored about the centre line. The pair has its
 own n-well tied to the tail.
@@ -391,6 +570,12 @@ did not change. Alternate units swap their plates and the right column mirrors t
 outputs swapped, so each output carries seven top plates and seven bottom plates. Each output
 track runs the whole channel and crosses the array stub of the far summing node once (0.19 fF), so
 XP and XN see both outputs alike.
+
+The 12-bit load stands outside the 14-unit load in two columns of six units on each side, LOADP on
+the OUTP side and LOADN on the OUTN side. Each unit has its bottom plate on the output and its top
+plate on its half. The lines of LOADP and LOADN run below the devices, each next to its own
+output, because in the 10-bit range each half follows its output and a capacitance between the
+halves would count twice on each output (failure list, Halves of the 12-bit load side by side).
 
 Extracted wiring against the layout budgets, from the ``signoff run signoff/core.toml`` of the
 drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
@@ -640,53 +825,73 @@ Verification
      - whole circuit, 4 µs of sampling, then 128 samples of 4.765625 MHz at full scale read 1 ns
        before each rising CLK edge, coherent FFT with no window (lerhold.spectrum); output common
        mode against VCMO at the same instants
-     - sfdr_db, power_mw, cm_err_mv
+     - sfdr_db, power_mw, cm_err_mv (row output_cm at every corner; rows sfdr_12,
+       sfdr_12_mismatch and power_12)
    * - step
      - whole circuit, −0.8 V then +0.8 V differential, hold stretched to 250 ns (lerhold.measure)
-     - settle_err_mv
+     - settle_err_mv (row settling_12)
    * - testmode
      - whole circuit, 4 µs of sampling at +0.2 V differential, TE high mid-hold with TSEL low for
        three cycles, then TSEL high mid-hold for three with the input turned to −0.2 V
-       (lerhold.measure)
-     - ratio_err_pct
+       (lerhold.measure), design ratio from the level of R12
+     - ratio_err_pct (row test_step_12 against 0.125)
    * - startup
      - whole circuit, running current from an operating point, then fast and slow supply ramps
        (lerhold.measure)
      - t_start_us twice
    * - noise
      - core, test network and bias in hold with static phases and servoed 100 GΩ DC paths
-     - vn_in_uv
+     - vn_in_uv (rows noise_12 and noise_12_stretch)
    * - loop
      - the same, with the differential loop broken at Cs and the common-mode loop at VCMFB
-     - pm_dm_deg, pm_cm_deg
+     - pm_dm_deg, pm_cm_deg (rows pm_dm_12 and pm_cm_12)
    * - clkgen
-     - whole circuit as the load, TE and TSEL toggled mid-track and mid-hold; P1S read over the
-       track phases that TE, retimed, has reached
-     - p1e_lead_ps, gap_ps, p1s_test_pct
+     - whole circuit as the load, TE, TSEL and R12 toggled mid-track and mid-hold; P1S and P1R
+       read over the track phases that TE, retimed, has reached; widths of P1S, P1T and P2T against
+       P1 and P2, of P1R against P1S and of P2R against P2; R12L and R12LB after each change of
+       range
+     - p1e_lead_ps, gap_ps, p1s_test_pct, p1r_test_pct, retime_err_ps, r12l_settle_ns (rows
+       p1e_lead_12, gap_12, p1r_test, retime and range_level)
    * - stress
-     - whole circuit at ff_cold, a steady 1.35 V input, then full-scale samples of alternating sign
-       (lerhold.stress)
-     - vmax_v twice
+     - whole circuit on the ff_cold corner at −40 °C and 125 °C, a steady 1.35 V input, then
+       full-scale samples of alternating sign, judged from the first clock edge (lerhold.stress)
+     - vmax_v twice (row stress)
+   * - restart
+     - whole circuit held in hold for 2 µs from its operating point, then clocked at a fixed
+       +0.4 V differential input; R12 turned to the other range mid-track after 28 holds and back
+       mid-hold 12 holds later; output read 1 ns before each rising CLK edge, valid within the
+       range's settling limit (0.78 mV or 0.195 mV) of its steady value with the common mode within
+       20 mV of VCMO (lerhold.restart)
+     - start_holds, change_holds twice (rows clock_start, clock_start_hot and range_change)
    * - flip
      - core in hold with the outputs forced over VDD/2 ± 0.4 V, small-signal current through the
        flip switch at 1 kHz; then at VCMO, and the capacitance on each output at 1 MHz with the
        islands at AC ground
-     - flip_rmax_ohm, flip_rmid_ohm, output_load_pf, island_load_pf (no row)
+     - flip_rmax_ohm, flip_rmid_ohm, output_load_pf, island_load_pf, and at r12 = 1
+       flip_b_rmax_ohm and flip_b_rmid_ohm (no row)
    * - ratio
      - core, test network and bias in hold as in the noise bench, REFP and REFN driven
        differentially at 1 kHz, output step against the test plates' step
-     - cap_ratio_err_pct (row cap_ratio, fault F1)
+     - cap_ratio_err_pct (row cap_ratio, fault F1; row cap_ratio_12 against 1/16)
    * - model
      - command bench (lerhold.model): the ota, flip and noise decks at the corner, then the model
-     - noise_err_pct (row model_noise) and the model's own figures
+     - noise_err_pct (rows model_noise and model_noise_12), hold_err_pct, and the model's own
+       figures
    * - bias
      - bias block alone with the OTA's gates as load, running current from an operating point,
        then fast and slow supply ramps (lerhold.measure)
      - t_start_us twice (row bias_startup)
-   * - boot, ota, testnet
+   * - testnet
+     - test network alone with 1.6 pF on each input plate, a test hold and then a test track;
+       charge moved onto the held summing nodes, and the plates' spread 5 ns into the test track
+     - ct_ff, settle_5ns_pct (row testnet_settle), sp_spread_5ns_mv, spb_spread_5ns_mv
+   * - boot, ota
      - block checks with no rows; the ota bench also writes the OTA's differential input-referred
        spectrum from 1 kHz to 10 GHz for the model
-     - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew, Ct
+     - Ron, OTA gain, f_u, NF, input-referred density at 10 MHz, slew
+
+Rows whose names end in _12 and row p1r_test run their bench with r12 = 1 (12-bit range, above),
+and rows retime and range_level run it with r12 = 0 and 1.
 
 The noise and loop benches hold XP and XN at VCMI through their servoed DC paths. In the clocked
 circuit the islands sit at VCMI + β(VCMO − vcm_in) in hold, which is 0.07 V lower at the slow
