@@ -54,19 +54,22 @@ core: $(LAYOUT) $(VENV)/installed
 CROSSINGS := ss_cold ff_hot_lowv ss_lowrc_hot ss_lowrc_cold ff_highrc_cold
 CROSSING_RUNS := $(foreach bench,boot ota bias testnet loop flip clkgen,$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log)) \
 	$(foreach corner,ff_hot_lowv ss_lowrc_hot,build/crossings/noise.$(corner).log) \
-	$(foreach corner,ss_cold ss_lowrc_cold ff_highrc_cold,build/crossings/noise_cold.$(corner).log)
+	$(foreach corner,ss_cold ss_lowrc_cold ff_highrc_cold,build/crossings/noise_cold.$(corner).log) \
+	$(foreach bench,ota bias testnet loop flip clkgen,$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_12.$(corner).log)) \
+	$(foreach corner,ff_hot_lowv ss_lowrc_hot,build/crossings/noise_12.$(corner).log)
 .PHONY: $(CROSSING_RUNS)
 
 # crossings of the ranges that the locked corners leave out, outside CI;
 # make -j2 -k crossings keeps two single-threaded runs going and goes on past a failed run
 crossings: $(CROSSING_RUNS)
 
-# the noise row sets 125 C itself, so the cold runs are read only for Cs and beta of the flip switch's theta
+# the noise row sets 125 C itself, so the cold runs are read only for Cs and beta of the flip switch's theta.
+# A run named BENCH_12 is the 12-bit range (r12 = 1) on a block that the range changes.
 build/crossings/noise_cold.%.log: CROSSING_AT := --at temp=-40
 
 $(CROSSING_RUNS): build/crossings/%.log: $(NETLIST) $(VENV)/installed
 	@mkdir -p build/crossings
-	@command="$(strip $(SIGNOFF) sim signoff/crossings/lerhold.toml $(patsubst %_cold,%,$(word 1,$(subst ., ,$*))) --corner $(word 2,$(subst ., ,$*)) $(CROSSING_AT) -j 1 --out build/crossings/$*)"; \
+	@command="$(strip $(SIGNOFF) sim signoff/crossings/lerhold.toml $(patsubst %_12,%,$(patsubst %_cold,%,$(word 1,$(subst ., ,$*)))) --corner $(word 2,$(subst ., ,$*)) $(CROSSING_AT) $(if $(filter %_12,$(word 1,$(subst ., ,$*))),--at r12=1) -j 1 --out build/crossings/$*)"; \
 	echo "$$command" > $@; \
 	start=$$(date +%s); \
 	$$command >> $@ 2>&1; \

@@ -55,8 +55,8 @@ Blocks
        and a continuous-time loop that holds the common mode while the clock is stopped
    * - lerhold_bias
      - VDD VSS VBP VBPC VBNC VBN VCMO VCMI R12L R12LB
-     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers (R12L
-       and R12LB are not used inside)
+     - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers, and
+       a second OTA current leg switched in by R12L in the 12-bit range
    * - lerhold_clkgen
      - VDD VSS CLK TE TSEL R12 P1E P1EB P1 P1B P1S P1SB P1T P1TB P2 P2B P2T P2TB P1R P1RB P2R
        P2RB R12L R12LB
@@ -70,7 +70,7 @@ Blocks
        P2B P2R P2RB R12L R12LB
      - OTA, CMFB, Cs A± and Cs B± of 16 MIM units each and Ct± of two in one array, P1E, flip,
        reset, range and park switches, an output load of 14 MIM units and the 12-bit load of
-       2 × 12 units
+       2 × 24 units
    * - lerhold
      - VDD VSS INP INN OUTP OUTN CLK TE TSEL R12 REFP REFN
      - top level, with two bootstrapped switches on each input
@@ -475,15 +475,32 @@ leaves the islands and the output reset the rest of the track phase. P1E then re
 so the differential part of the first hold in the new range is clean, and the restart bench counts
 the holds until the common mode has followed as well (row range_change).
 
-A second output load switches in with R12. Twelve MIM units run from OUTP to LOADP and twelve from
-OUTN to LOADN, and in the 12-bit range a low-Vt transmission gate on R12L and R12LB joins LOADP to
-LOADN. The joined centre sits at the output common mode, so the load adds 12 units (1.1 to 1.4 pF
-over the corners) to each side in the differential mode and nothing in the common mode. In the
-10-bit range the gate is open and a small transmission gate shorts each half to its own output, so
-the units hold no charge and add only their plates' and the switches' parasitics. Flip B's own
-capacitance counts in the 12-bit load too. The plan let the OTA current step up with R12 where the
-design needs it. lerhold_bias takes R12L and R12LB for that, but no device in it uses them, so the
-OTA runs at the same current in both ranges.
+A second output load and a step of the OTA current switch in with R12. Twenty-four MIM units run
+from OUTP to LOADP and twenty-four from OUTN to LOADN, and in the 12-bit range a low-Vt transmission
+gate on R12L and R12LB joins LOADP to LOADN. The joined centre sits at the output common mode, so
+the load adds 24 units (2.1 to 2.8 pF over the corners) to each side in the differential mode and
+nothing in the common mode. In the 10-bit range the gate is open and a small transmission gate
+shorts each half to its own output, so the units hold no charge and add only their plates' and the
+switches' parasitics. Flip B's own capacitance counts in the 12-bit load too.
+
+The OTA's hold noise sets the 12-bit noise, and it falls only with more load, which the OTA must
+then slew within the hold. lerhold_bias therefore adds a second leg of the temperature-flat kind
+while R12L is high, 20 µA at tt, so the OTA runs at 1.95 times its 10-bit current, and both triode
+references of the cascode gates widen with it. In the 10-bit range that leg's gate is held at VSS
+and the 10-bit current is unchanged. More current raises the OTA's saturation voltages and costs
+swing at ss_hot, where sfdr_12 is read, and less leaves the load unsettled, so load and current
+were chosen together; the points tried are kept under Design failures. At 24 units the noise row
+is still missed by 0.8 µV at ff_cold and 125 °C (125.8 µV, noise bench on the extracted core), and
+it stands on the pending list.
+
+The current step also moves VBN, the sinks' gate bias, by about 56 mV at tt. The refresh
+capacitors of the CMFB pass such a change on by about half each cycle, and through the sense
+capacitors' small share of the sinks' gate capacitance it left the output common mode 0.33 V off
+in the first hold after a change, and 6 to 8 holds to come within 20 mV (restart bench at tt,
+extracted core without the kick). A MIM capacitor of 0.81 unit from R12L to VCMFB now kicks the
+sinks' gate by about the same step when the range changes, which leaves 1 to 2 holds at tt and
+ff_cold on the schematic. The kick scales with VDD and the step of VBN with the process, so the
+slow corners keep a larger residue (range_change row).
 
 The test capacitors stay at two units a side, so in the 12-bit range the test step is
 +2(Ct/Cs)(REFP − REFN) = +2 · (2/32) · 0.8 V = +0.10 V, a design ratio of 0.125, and Ct/Cs is
@@ -519,7 +536,7 @@ The 12-bit rows rerun the benches with the parameter r12 = 1. Each bench then me
    * - testnet
      - SPB and SNB start from the test hold like SP and SN (at VCMO in the 10-bit range)
    * - ota, bias
-     - R12L and R12LB driven, which the bias block does not use
+     - R12L and R12LB, which switch the second OTA current leg
 
 Layout
 ------
