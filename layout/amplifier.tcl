@@ -196,12 +196,12 @@ proc amp::ring {kind x1 y1 x2 y2} {
     }
 }
 
-# mim unit, capm lower-left corner at x y
-proc amp::mim {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 7.2}] [expr {$y + 7.2}]
-    rect mimcap $x $y [expr {$x + 7}] [expr {$y + 7}]
-    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 6.8}] [expr {$y + 6.8}]
-    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + 6.805}] [expr {$y + 6.805}]
+# square mim, capm lower-left corner at x y
+proc amp::mim {x y {size 7}} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $size + 0.2}] [expr {$y + $size + 0.2}]
+    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $size - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $size - 0.195}] [expr {$y + $size - 0.195}]
 }
 
 # vias with their metal enclosures
@@ -514,13 +514,19 @@ proc amp::aux_half {vcmo_end vbn_end auxd_end idle_end} {
     rect m4 0 -32.65 [expr {$idle_end + 0.15}] -32.35
 }
 
-# stopped-clock detector and the loop's mirror, left of the amplifier; x is the distance from
-# the centre line
+# stopped-clock detector, the loop's mirror and the range kick, left of the amplifier; x is the
+# distance from the centre line. Returns the x of the kick's R12L strip at the top edge.
 proc amp::restart {} {
     # timing capacitor, bottom plate on the VSS rail
     mim 43.3 -9.0
     rect m3 50.3 -9.2 52.0 -1.8
     rect m4 46.35 -34.41 46.65 -8.7
+
+    # range kick beside it, top plate on the mirror's VCMFB drop, bottom plate up to the top edge
+    mim 35.3 -9.0 6.3
+    rect m3 41.2 -2.5 41.8 5.0
+    rect m4 40.5 -10.2 45.195 -9.9
+    rect m4 40.5 -10.2 41.1 -8.7
 
     # leak and inverter nmos
     mos_row 29.775 -31.52 nmos 8 0.42 {VSS tickmid ticks} {VBN VBN} {VBN -1} 1
@@ -552,14 +558,15 @@ proc amp::restart {} {
         via1 [expr {$x - 0.13}] -21.35 [expr {$x + 0.13}] -21.09
     }
 
-    # mirror diode, and its drains down to the pair and the sink gates
+    # mirror diode, and its drains down to the pair and the sink gates; the sink gates' drop
+    # goes on up to the kick
     stack 42.045 -18.49
     via1 42.47 -18.09 42.73 -17.83
     rect m2 41.86 -18.675 42.76 -17.8
     rect m4 41.895 -30.25 42.195 -18.3
     stack 45.045 -18.49
     stack 45.045 -35.63
-    rect m4 44.895 -35.89 45.195 -18.3
+    rect m4 44.895 -35.89 45.195 -9.9
 
     # idle down to the inverter's nmos and the tails
     stack 43.035 -22.78
@@ -584,6 +591,7 @@ proc amp::restart {} {
     riser 50.8 -50.6 -31.54
     via2 50.66 -50.44 50.94 -50.16
     via2 50.66 -31.98 50.94 -31.7
+    return 41.5
 }
 
 proc amp::draw {x0 ytop} {
@@ -604,7 +612,7 @@ proc amp::draw {x0 ytop} {
         within 1 $xc 1 0 cmfb_half
         within -1 $xc 1 0 {aux_half 49.8 50.8 42.045 43.035}
         within 1 $xc 1 0 {aux_half 61.3 59.7 12.745 18.965}
-        within -1 $xc 1 0 restart
+        set kick [expr {$x0 + $xc - [within -1 $xc 1 0 restart]}]
     }
 
     # stubs on the top edge
@@ -719,7 +727,7 @@ proc amp::draw {x0 ytop} {
     dict for {net x} $pins {
         dict set absolute $net [expr {round(($x0 + $x) * 200.0) / 200.0}]
     }
-    return [dict create width $width height $height pins $absolute]
+    return [dict create width $width height $height pins $absolute kick $kick]
 }
 
 proc draw_amplifier {x0 ytop} {

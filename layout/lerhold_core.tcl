@@ -148,6 +148,15 @@ dict for {net xs} $span {
     dict set track_left $net $left
 }
 
+# R12L straight down on metal4 from the array's line to the range kick's plate, left of the
+# outputs' array stubs and clear of the summing nodes' tracks
+set x [dict get $amplifier kick]
+lassign [arr::line_y R12L] r1 r2
+set ry [expr {$channel_top + ($r1 + $r2) / 2.0}]
+draw::via_at via3 $x -0.4 0.2
+draw::rect metal4 [expr {$x - 0.3}] -0.7 [expr {$x + 0.3}] [expr {$ry + 0.3}]
+draw::via_at via3 $x $ry 0.2
+
 # ports: on the tracks at their left ends, on the array's buses and lines, or on the
 # amplifier's stubs at its top edge
 set index 0
