@@ -298,7 +298,7 @@ Layout of the common-mode hold loop
 -----------------------------------
 
 Figures in this part come from ``signoff extract signoff/core.toml lerhold_core`` and from
-``signoff run signoff/core.toml --only drc``.
+``signoff run signoff/core.toml``, whole or with ``--only drc`` or ``--only lvs``.
 
 Restart devices not drawn
    Once the common-mode hold loop and the stopped-clock detector were in the CMFB schematic,
@@ -310,6 +310,16 @@ Notch beside a via stack
    The metal4 landing of the via stack on each tail switch's gate was wider than the metal4 drop
    that joined it to the idle line, and the 0.25 µm notch between landing and line failed met4.2
    and m4.2 (0.3 µm). The drop is now as wide as the landing.
+
+Range kick capacitor not drawn
+   Once the kick capacitor from R12L to VCMFB was in the core schematic, LVS found 15 MIM
+   capacitors in the layout against 16 (parallel ones counted as one), with R12L short of one
+   bottom plate and the sink gates' net unmatched, so ``make netlist`` stopped. The amplifier script now draws it beside the timing
+   capacitor, and R12L comes down to its plate on metal4 from the array's line.
+
+Kick capacitor too close to the timing capacitor
+   With 1.3 µm between the capm of either capacitor and the metal3 plate of the other, DRC found
+   7 capm.11 errors (1.34 µm to unrelated metal3). The kick moved 0.2 µm away, to 1.5 µm.
 
 12-bit load and OTA current
 ---------------------------
