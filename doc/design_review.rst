@@ -355,9 +355,11 @@ of the 12-bit range were then built to it.
        7-8 is dominated elsewhere.
      - serious
      - The budget is track 71 µV, OTA 90 µV from more output load with the current to drive it,
-       switches 20 µV and bias 18 µV, 118 µV in all. As built, only the load steps with R12, by
-       12 MIM units from each output to a centre that is joined in the 12-bit range. The bias
-       block holds no current step, so the OTA runs at its 10-bit current in both ranges.
+       switches 20 µV and bias 18 µV, 118 µV in all. As built, the load steps with R12 by
+       24 MIM units from each output to a centre that is joined in the 12-bit range, and the bias
+       raises the OTA current 1.95 times. The OTA's hold noise stays near 103 µV, because more
+       load or current costs settling_12 or sfdr_12 at ss_hot, so noise_12 is on the pending list
+       at 125.8 µV.
      - noise_12 row at 125 °C and its stretch row noise_12_stretch, model_noise_12 row
    * - DR35
      - A flip B as large as flip A puts 108-129 fF on each output when off, against a 50 fF
@@ -383,9 +385,8 @@ of the 12-bit range were then built to it.
        which the CMFB removes half each cycle, so the first hold after a change is about 50 mV off
        in common mode.
      - lesser
-     - Load and current were to switch with R12. As built only the load switches, and R12L and
-       R12LB reach the bias block without driving any device there, so the sinks' gate does not
-       step and the 10-bit range keeps its current. The restart bench raises R12 mid-track and
+     - Load and current switch with R12, so the 10-bit range keeps its current. The second leg of
+       the bias turns on with R12L and moves the sinks' gate. The restart bench raises R12 mid-track and
        lowers it mid-hold and counts the holds after each change until the output is valid,
        common mode within 20 mV included.
      - range_change row (restart bench), power row and power_12, range_level and retime rows
