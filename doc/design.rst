@@ -545,16 +545,19 @@ The core is drawn as one flat cell, lerhold_core, by layout/lerhold_core.tcl in 
 PDK's device generators. ``make layout`` draws it into build/layout, and ``make core`` signs it off
 with signoff/core.toml (DRC in Magic's full rules and the PDK's KLayout deck, LVS, capacitance
 extraction, and the differential phase margin on the extracted netlist at the four corners). The
-cell is 29088 µm², about 178 µm wide.
+cell is 49490 µm².
 
 .. image:: core.png
    :width: 450
 
 The capacitor array with its switches (layout/array.tcl) sits above, the amplifier with the CMFB
 (layout/amplifier.tcl) below, and a channel between them carries one metal3 track for each net
-that both halves use: P1, P1B, P2, P2B, VDD, OUTP, OUTN, VSS, XP and XN, with VSS between the
-outputs and the summing nodes. Nets that only one half uses end on metal2 at the channel edge,
-where their ports are labelled. P1EB, which no device of the core uses, is a lone port pad.
+that both halves use: P1, P1B, P2, P2B, VCMO, VDD, OUTP, OUTN, VSS, XP and XN, with VSS between
+the outputs and the summing nodes, and one track between the outputs that LOADP and LOADN share,
+split at the centre line. Nets that only one half uses end on metal2 at the channel edge, where
+their ports are labelled. R12L, which reaches the range kick capacitor in the amplifier, crosses
+the channel on metal4 instead, clear of the summing-node tracks. P1EB, which no device of the core
+uses, is a lone port pad.
 
 The array holds 68 active units and four inner dummies inside a ring of dummy units, 120 units in
 all:
@@ -588,14 +591,15 @@ outputs swapped, so each output carries seven top plates and seven bottom plates
 track runs the whole channel and crosses the array stub of the far summing node once (0.19 fF), so
 XP and XN see both outputs alike.
 
-The 12-bit load stands outside the 14-unit load in two columns of six units on each side, LOADP on
-the OUTP side and LOADN on the OUTN side. Each unit has its bottom plate on the output and its top
+The 12-bit load stands outside the 14-unit load in four columns of six units on each side, LOADP
+on the OUTP side and LOADN on the OUTN side. Each unit has its bottom plate on the output and its top
 plate on its half. The lines of LOADP and LOADN run below the devices, each next to its own
 output, because in the 10-bit range each half follows its output and a capacitance between the
 halves would count twice on each output (failure list, Halves of the 12-bit load side by side).
 
-Extracted wiring against the layout budgets, from the ``signoff run signoff/core.toml`` of the
-drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
+Extracted wiring against the layout budgets, from ``make core`` (``signoff run signoff/core.toml``)
+on commit acb2f6f, summed over the wiring capacitors of each net in
+build/signoff/core/netlists/lerhold_core.spice:
 
 .. list-table::
    :header-rows: 1
@@ -605,60 +609,37 @@ drawn core (netlist build/signoff/core/netlists/lerhold_core.spice):
      - budget
      - largest parts
    * - XP, XN
-     - 67.7 fF, 68.0 fF
+     - 74.1 fF, 74.4 fF
      - 50 fF each, matched within 5 fF
-     - VSS 17.2 fF, the pair's tail well 15.5 fF, fold node 8.1 fF, each other 7.8 fF
+     - VSS 20.3 fF, the pair's tail well 15.5 and 16.0 fF, fold node 8.1 and 7.5 fF, each other
+       7.7 fF
+   * - XPB, XNB
+     - 56.9 fF, 56.0 fF
+     - 60 fF each
+     - VSS 22.5 and 22.6 fF, own input plate 12.4 and 10.7 fF
    * - OUTP, OUTN
-     - 192.0 fF, 189.3 fF
+     - 315.8 fF, 313.0 fF
      - 100 fF each
-     - own input plate 36.5 fF (the flip switch's stripes), the other output 33.2 fF, VSS 32.3 fF
-       and 38.0 fF
+     - VSS 74.7 and 82.9 fF, own load half 43.3 and 42.8 fF, own input plate 36.3 and 36.2 fF
+       (the flip switch's stripes), the other output 29.2 fF
+   * - VCMFB
+     - 117.1 fF
+     - none
+     - beside 3 pF of sink gates, so the CMFB's divider barely moves
    * - SP, SN to the flip switches
      - 6.9 Ω of metal at most, by hand
      - 10 Ω
      - plate strap on metal2 3.7 Ω, via2 to the plate 0.9 Ω, buses on metal3 1.0 Ω
 
-Both capacitance budgets are missed and stand on the pending list. The output load added 55.9 fF
-of wiring to OUTP and 56.1 fF to OUTN. Of that, 25.3 fF lies between the outputs and adds to the
-load, and about 27 fF goes to VSS and VDD from the bottom plates and the longer tracks. The rows
-that the budgets protect hold on the extracted core with the load. Each figure below is from
-``signoff sim signoff/lerhold.toml BENCH --corner C -j 1``, with ``--samples 0`` for the sine bench,
-on commit 549ec3e with the load drawn.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - figure
-     - corner
-     - limit
-   * - noise, at 125 °C
-     - 160.3, 148.9, 148.9, 174.9 µV
-     - tt, ss_hot, ss_cold, ff_cold
-     - 250 µV, stretch 180 µV
-   * - settling
-     - 0.322, 0.023 mV
-     - ss_hot, tt
-     - 0.78 mV
-   * - pm_dm, pm_cm
-     - 84.8°, 100.1°
-     - ss_cold
-     - 55°
-   * - sfdr
-     - 77.0 dB
-     - ss_hot
-     - 60 dB, stretch 66 dB
-   * - model_noise
-     - 0.53 %, 0.75 %
-     - ff_cold, ss_hot
-     - 25 %
-   * - cap_ratio
-     - 0.29 %
-     - tt
-     - 2 %
-
-Before the load the noise row read 219.1 µV at ff_cold and settling 0.02 mV at ss_hot. The loop
-row of ``make core`` gives 84.7° to 86.3° over the four corners.
+The budgets for XP, XN, OUTP and OUTN are missed and stand on the pending list, and XPB and XNB are
+within theirs. In the 10-bit range the summing nodes carry 1.642 pF, as at commit 54072ef before
+slice B (flip bench island_load_pf at tt), within the budget of 15 fF for slice B's off switches,
+because the redrawn array gave back what the range switch added. Slice B and the 12-bit load add
+223 fF to each output against a budget of 150 fF (output_load_pf, 6.155 pF against 5.932 pF),
+most of it the plates and lines of the 12-bit load, which follow the outputs. Both figures are from
+``signoff sim signoff/lerhold.toml flip --corner tt --samples 0 -j 1`` on each extracted core. That budget stands on the pending
+list as well. The rows that these budgets protect are run on the extracted core, and their figures
+are in the datasheet.
 
 The resistance estimate takes the worst unit, in the lower row at the far column, with metal1 and
 metal2 at 0.125 Ω/sq, metal3 at 0.047 Ω/sq and 3.41 Ω a via2 cut: 4 cuts to the plate
