@@ -348,3 +348,27 @@ Noise of the 12-bit range above its row
    No point tried meets noise_12, settling_12 and sfdr_12 together at their worst corners, so
    noise_12 stands on the pending list with its figure. Meeting all three needs an OTA with more
    swing at the 12-bit current (wider output devices switched in with R12), which is not built.
+
+Common mode after a range change
+   The current step of the 12-bit range moves VBN by about 56 mV at tt. With nothing else, the
+   first hold after a change sat 0.33 V off VCMO in common mode, and 6 to 8 holds passed before it
+   came within 20 mV (restart bench at tt, extracted core, ``signoff sim signoff/lerhold.toml
+   restart --corner C --samples 0 -j 1``). Attempts, each with its figures:
+
+   1. A MIM of a whole unit from R12L to VCMFB, schematic: overshot by 55 mV at tt, and 7 to 8
+      holds with two units.
+   2. 0.81 of a unit, extracted: 1 to 3 holds at tt and ff_cold, but 6 at ss_hot and 13 at
+      ss_cold. At ss_cold the 12-bit range holds its common mode 20.0 mV above VCMO in steady
+      sampling, at the edge of the band, so no hold counts as valid; the kick itself overshoots
+      there by about 100 mV.
+   3. The same kick with the VBN replica at 28 % above the sinks' density in place of 11 %, which
+      moves the steady common mode about 12 mV down at every corner: ss_cold fell to 6 holds and
+      its output common mode from 18.0 to 8.1 mV (sine bench), but ff_cold at 125 °C went from 5 to
+      8 holds after a clock start, because its steady common mode moved from −6.5 to −19.1 mV, so
+      the replica was kept at 11 %.
+
+   The steady common mode spreads over about 35 mV between ss_cold and ff_cold at 125 °C, because
+   VBN is a replica at a different drain voltage from the sinks, and a kick from a rail scales
+   with VDD while the step of VBN scales with the process. range_change stands on the pending list
+   with design 2. A kick that follows the step of VBN itself, or a replica at the sinks' own drain
+   voltage, is not built.
