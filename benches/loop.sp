@@ -215,11 +215,14 @@ if fu_cm > 0
   meas ac ph_cm find tcm_deg at=fu_cm
 end
 
+* cph unwraps from 1 kHz, where the common-mode loop of a static hold can start a turn away, so
+* each margin is taken into [-180, 180)
 if $cm_offset > 0.05
   echo "loop: output common mode is off vcmo by $cm_offset V, no figures"
 else
   if (fu_dm > 0) * (ph_dm > -999)
     let pm_dm = 180 + ph_dm
+    let pm_dm = pm_dm - 360*floor((pm_dm + 180)/360)
     let fu_dm_mhz = fu_dm/1e6
     echo "pm_dm_deg = $&pm_dm"
     echo "fu_dm_mhz = $&fu_dm_mhz"
@@ -232,6 +235,7 @@ else
   end
   if (fu_cm > 0) * (ph_cm > -999)
     let pm_cm = 180 + ph_cm
+    let pm_cm = pm_cm - 360*floor((pm_cm + 180)/360)
     let fu_cm_mhz = fu_cm/1e6
     echo "pm_cm_deg = $&pm_cm"
     echo "fu_cm_mhz = $&fu_cm_mhz"

@@ -372,3 +372,9 @@ Common mode after a range change
    with VDD while the step of VBN scales with the process. range_change stands on the pending list
    with design 2. A kick that follows the step of VBN itself, or a replica at the sinks' own drain
    voltage, is not built.
+
+Common-mode margin a turn away
+   At the crossing ff_highrc_cold the loop bench printed pm_cm_deg = 444.9, because ngspice's
+   continuous phase started a full turn away at 1 kHz with the restart loop on in the static hold
+   (make crossings on commit 9fef754). The row passed, but a margin read a turn away could pass
+   any loop. Each margin is now folded into [−180°, 180°), and the same case reads 84.9°.
