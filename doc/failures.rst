@@ -375,6 +375,6 @@ Common mode after a range change
 
 Common-mode margin a turn away
    At the crossing ff_highrc_cold the loop bench printed pm_cm_deg = 444.9, because ngspice's
-   continuous phase started a full turn away at 1 kHz with the restart loop on in the static hold
-   (make crossings on commit 9fef754). The row passed, but a margin read a turn away could pass
+   continuous phase of the common-mode loop gain started a full turn away at 1 kHz (make crossings
+   on commit 9fef754). The row passed, but a margin read a turn away could pass
    any loop. Each margin is now folded into [−180°, 180°), and the same case reads 84.9°.
