@@ -711,12 +711,14 @@ Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
-ranges that the locked corners leave out, with ``make -j2 -k crossings`` on commit 2f936f0. The
-configuration signoff/crossings/lerhold.toml includes signoff/lerhold.toml and adds the
-crossings, each with the locked bench conditions. Each run is
-``signoff sim signoff/crossings/lerhold.toml BENCH --corner CROSSING -j 1``, and its log is kept
-in build/crossings/BENCH.CROSSING.log. The loop, noise, flip and clkgen benches hold the extracted
-core, and the other benches are schematics.
+ranges that the locked corners leave out, in both ranges, with ``make -j3 -k crossings`` on commit
+9fef754 (the loop runs again on commit bb6bf55 after the fold of its margins, Design failures,
+Common-mode margin a turn away). The configuration signoff/crossings/lerhold.toml includes
+signoff/lerhold.toml and adds the crossings, each with the locked bench conditions. Each run is
+``signoff sim signoff/crossings/lerhold.toml BENCH --corner CROSSING -j 1``, with ``--at r12=1``
+for the 12-bit runs (named BENCH_12), and its log is kept in build/crossings/BENCH.CROSSING.log.
+The loop, noise, flip and clkgen benches hold the extracted core, and the other benches are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -752,7 +754,7 @@ core, and the other benches are schematics.
      - −40 °C
      - high
 
-Figures are given in the order of the table above.
+Figures are given in the order of the table above, 10-bit range first.
 
 .. list-table::
    :header-rows: 1
@@ -768,46 +770,58 @@ Figures are given in the order of the table above.
      - met at every crossing
    * - ota
      - gain at ±0.4 V 58.2, 47.9, 45.7, 58.3, 59.5 dB; f_u 213, 174, 202, 259, 217 MHz;
-       supply 0.63, 0.77, 0.90, 0.81, 0.65 mA
+       supply 0.63, 0.77, 0.90, 0.81, 0.65 mA. 12-bit: gain at ±0.4 V 52.8, 39.4, 34.8, 52.3,
+       54.9 dB; f_u 296, 246, 285, 347, 314 MHz; supply 1.09, 1.47, 1.70, 1.39, 1.24 mA
      - budget: gain ≥ 60 dB at ±0.4 V, f_u ≥ 100 MHz, supply ≤ 0.9 mA
-     - f_u met. Gain at ±0.4 V missed at every crossing, by most at ff_hot_lowv and
-       ss_lowrc_hot (the locked worst is 52.5 dB at ss_hot). Supply 0.6 µA over at ss_lowrc_hot.
+     - f_u met. Gain at ±0.4 V missed at every crossing in both ranges, by most at the hot
+       crossings with low resistors and in the 12-bit range, whose current is 1.95 times higher.
+       Supply 0.6 µA over at ss_lowrc_hot in the 10-bit range; the 12-bit current is over the
+       10-bit budget by design.
    * - bias
-     - running current 13.3, 32.0, 35.7, 16.4, 13.9 µA; supply 108, 174, 202, 149, 117 µA;
-       start-up 0 µs for both ramps
+     - running current 13.3, 32.0, 35.7, 16.4, 13.9 µA; supply 108, 174, 203, 149, 117 µA, and
+       159, 247, 287, 212, 181 µA in the 12-bit range; start-up 0 µs for both ramps in both
+       ranges
      - row bias_startup ≤ 10 µs; running current 10-40 µA; budget: supply ≤ 0.15 mA
-     - row met at every crossing; supply budget missed at ff_hot_lowv and ss_lowrc_hot
+     - row met at every crossing; supply budget missed at ff_hot_lowv and ss_lowrc_hot in the
+       10-bit range and at every crossing in the 12-bit range
    * - testnet
-     - Ct 234.1, 177.2, 177.2, 177.2, 234.1 fF; SP spread after 5 ns 0.47 mV at the cold ss
-       crossings, at most 0.0013 mV elsewhere
-     - no row
-     - works at every crossing
+     - Ct 234.1, 177.2, 177.2, 177.2, 234.1 fF; charge still to move 5 ns after P2T 0.086 % at
+       most; SP spread after 5 ns 0.47 mV at the cold ss crossings, at most 0.0013 mV elsewhere,
+       and SPB alike in the 12-bit range
+     - row testnet_settle ≤ 1 %
+     - met at every crossing in both ranges
    * - loop
-     - pm_dm 79.2, 83.0, 82.0, 78.7, 82.5°; pm_cm 100.2, 102.5, 103.1, 102.6, 99.4°
-     - rows pm_dm and pm_cm ≥ 55°
-     - met at every crossing
+     - pm_dm 85.1, 86.5, 85.9, 84.2, 86.7°; pm_cm 93.6, 81.8, 89.9, 89.2, 84.9°. 12-bit: pm_dm
+       92.4, none, 86.8, 90.9, 88.3°; pm_cm 89.1, none, 82.1, 82.5, 77.5°
+     - rows pm_dm, pm_cm, pm_dm_12 and pm_cm_12 ≥ 55°
+     - met wherever measured. At ff_hot_lowv in the 12-bit range the bench's operating point put
+       both outputs at 0.16 V, 0.65 V from VCMO, so it printed no figure. The case stands on the
+       pending list.
    * - flip
-     - 148.1, 48.3, 74.6, 148.1, 27.5 Ω, so θ = 0.24, 0.04, 0.07, 0.21, 0.04 with that
-       crossing's Cs, β and f_u
+     - flip A 148.1, 48.3, 74.6, 148.1, 27.5 Ω; flip B 253.6, 82.3, 127.4, 253.6, 46.7 Ω; output
+       load 6.52, 5.56, 5.57, 5.24, 6.79 pF, and 11.54, 9.66, 9.64, 9.12, 12.05 pF in the 12-bit
+       range
      - θ ≤ 0.3
-     - met at every crossing
+     - flip A as before; θ of the 12-bit range was not worked out from these runs
    * - clkgen
-     - p1e_lead 577, 402, 586, 577, 273 ps; gap 1050, 713, 967, 1049, 452 ps; P1S in test mode
-       at most 0.12 % of VDD; P2 after CLK 2.77, 2.21, 2.79, 2.77, 1.49 ns
-     - rows p1e_lead ≥ 200 ps, gap ≥ 300 ps, p1s_test ≤ 10 %; budget: P2 within 3 ns
-     - met at every crossing
+     - p1e_lead 611, 433, 634, 612, 290 ps; gap 940, 583, 838, 941, 362 ps. 12-bit: p1e_lead
+       611, 431, 634, 612, 290 ps; gap 937, 298, 836, 936, 364 ps; P1S and P1R in test mode at
+       most 0.10 % of VDD; retime error at most 117 ps; P2 after CLK 2.88, 2.14, 2.76, 2.88,
+       1.51 ns
+     - rows p1e_lead, p1e_lead_12 ≥ 200 ps, gap, gap_12 ≥ 300 ps, p1s_test, p1r_test ≤ 10 %,
+       retime ≤ 200 ps; budget: P2 within 3 ns
+     - gap_12 missed at ff_hot_lowv with 297.5 ps, where the P1R and P2R paths of the 12-bit
+       range close the non-overlap; the case stands on the pending list. All else met.
    * - noise
-     - 220.1 µV at ff_hot_lowv and 220.9 µV at ss_lowrc_hot, both at 125 °C
-     - row noise ≤ 250 µV
-     - met; the 180 µV stretch target is missed, as at every locked corner
+     - 176.7 µV at ff_hot_lowv and 172.6 µV at ss_lowrc_hot, both at 125 °C. 12-bit: 134.8 µV
+       and 125.7 µV
+     - rows noise ≤ 250 µV and noise_12 ≤ 125 µV
+     - noise met. noise_12 missed at both hot crossings, as at ff_cold (pending list)
 
-No row is missed at a crossing. The OTA's gain at full swing falls at the hot crossings with low
-resistors because its current, a Vgs difference over a res_high_po resistor, rises to 0.9 mA
-there and the larger saturation voltages take the 0.41 V of headroom in each stack. The bias
-supply current follows the constant-gm current, which goes as 1/R². Neither feeds a binding row
-directly. The sine bench on the extracted core reads SFDR 74.51 dB at ff_hot_lowv and 72.74 dB at
-ss_lowrc_hot against the 60 dB row (``signoff sim signoff/crossings/lerhold.toml sine --corner C
---samples 0 -j 1``, run once), so the case stays a listed figure and not a row.
+The OTA's gain at full swing falls at the hot crossings with low resistors because its current,
+a Vgs difference over a res_high_po resistor, rises there and the larger saturation voltages take
+the 0.41 V of headroom in each stack, and more so at the 12-bit current. The bias supply current
+follows the constant-gm current, which goes as 1/R². Neither feeds a binding row directly.
 
 Verification
 ------------
