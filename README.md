@@ -4,22 +4,24 @@ lerhold is a fully differential flip-around track-and-hold for the shared 10-bit
 ADC of a CMOS image sensor, on the 1.8 V devices of SKY130. It samples a 1.6 Vpp differential input
 through bootstrapped switches onto 1.6 pF per side and holds it with a folded-cascode OTA, and a test
 mode injects a known step from REFP and REFN. Its switches and amplifier are sized for the noise of
-the hold phase through θ = R·C·β·ω_u, and not for kT/C alone.
+the hold phase through θ = R·C·β·ω_u, and not for kT/C alone. With R12 high it runs a 12-bit range:
+a second sampling slice on each input doubles Cs to 3.2 pF, and a larger output load and OTA current
+switch in with it. R12 takes effect at the start of the next track phase.
 
 ```
-                 REFP  REFN                           CLK  TE  TSEL
-                  |     |                              |   |    |
-            +-----+-----+------+             +---------+---+----+-------+
+                 REFP  REFN                           CLK  TE  TSEL R12
+                  |     |                              |   |    |    |
+            +-----+-----+------+             +---------+---+----+----+--+
             | lerhold_testnet  |<--P1T P2T---| lerhold_clkgen           |
             | TP TN swap,      |             | non-overlap, early phase |
             | CM short         |             |                          |
             +--+-----------+---+             +---------+----------------+
-               | SP SN     | TP TN (Ct in the core)    | P1E P1 P1S P2 and complements
+               | SP SN     | TP TN (Ct in the core)    | P1E P1 P1S P2, P1R P2R R12L, complements
  INP--Rsrc--[lerhold_boot]--SP--||Cs+--XP--+---------------------------+--OUTP--Cadc
  INN--Rsrc--[lerhold_boot]--SN--||Cs- --XN-| lerhold_core              |--OUTN--Cadc
-                                           | OTA, SC CMFB, Cs and Ct,  |
-                                           | flip and reset switches   |
-                                           | (drawn)                   |
+ INP--Rsrc--[lerhold_boot]--SPB-||CsB+-XPB-| OTA, SC CMFB, Cs A and B, |
+ INN--Rsrc--[lerhold_boot]--SNB-||CsB--XNB-| Ct, flip, reset, range    |
+                                           | switches, loads (drawn)   |
                                            +------------+--------------+
                                                         | VBP VBPC VBNC VBN VCMO VCMI
                                            +------------+--------------+
