@@ -713,7 +713,9 @@ Crossings
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges that the locked corners leave out, in both ranges, with ``make -j3 -k crossings`` on commit
 9fef754 (the loop runs again on commit bb6bf55 after the fold of its margins, Design failures,
-Common-mode margin a turn away). The configuration signoff/crossings/lerhold.toml includes
+Common-mode margin a turn away). The sine bench, the longest, ran at the two hot crossings only,
+on commit f1b862e, with ``signoff sim signoff/crossings/lerhold.toml sine --corner CROSSING
+--samples 0 -j 1``, which runs both ranges. The configuration signoff/crossings/lerhold.toml includes
 signoff/lerhold.toml and adds the crossings, each with the locked bench conditions. Each run is
 ``signoff sim signoff/crossings/lerhold.toml BENCH --corner CROSSING -j 1``, with ``--at r12=1``
 for the 12-bit runs (named BENCH_12), and its log is kept in build/crossings/BENCH.CROSSING.log.
@@ -817,6 +819,16 @@ Figures are given in the order of the table above, 10-bit range first.
        and 125.7 µV
      - rows noise ≤ 250 µV and noise_12 ≤ 125 µV
      - noise met. noise_12 missed at both hot crossings, as at ff_cold (pending list)
+   * - sine
+     - run at the two hot crossings only, ff_hot_lowv and ss_lowrc_hot: SFDR 74.20 and 72.65 dB,
+       output common mode 14.8 and 14.7 mV from VCMO, power 1.61 and 1.85 mW. 12-bit: SFDR 68.26
+       and 64.10 dB, output common mode 18.8 and 20.8 mV, power 2.87 and 3.30 mW
+     - rows sfdr ≥ 60 dB (stretch 66), output_cm ≤ 20 mV, power ≤ 3.5 mW, sfdr_12 ≥ 72 dB,
+       power_12 ≤ 3.5 mW
+     - 10-bit rows met. sfdr_12 missed at both hot crossings, where the OTA's gain at full swing
+       is lowest (34.8 to 39.4 dB at ±0.4 V in the 12-bit range); the case stands on the pending
+       list. The 12-bit output common mode at ss_lowrc_hot is 0.8 mV over the 20 mV that
+       output_cm asks of the 10-bit range
 
 The OTA's gain at full swing falls at the hot crossings with low resistors because its current,
 a Vgs difference over a res_high_po resistor, rises there and the larger saturation voltages take

@@ -378,3 +378,14 @@ Common-mode margin a turn away
    continuous phase of the common-mode loop gain started a full turn away at 1 kHz (make crossings
    on commit 9fef754). The row passed, but a margin read a turn away could pass
    any loop. Each margin is now folded into [−180°, 180°), and the same case reads 84.9°.
+
+12-bit SFDR at the hot crossings
+   The sine bench at the crossings ff_hot_lowv and ss_lowrc_hot read 68.26 and 64.10 dB in the
+   12-bit range against 72 dB, while the 10-bit range read 74.20 and 72.65 dB (``signoff sim
+   signoff/crossings/lerhold.toml sine --corner C --samples 0 -j 1`` on the extracted core of
+   commit f1b862e). The cause is the OTA's gain at full swing: at 125 °C with low resistors the
+   constant-gm current rises, the 12-bit leg takes it 1.95 times higher, and the saturation
+   voltages take the headroom of each stack, so the gain at ±0.4 V falls to 39.4 and 34.8 dB
+   there (ota bench at the crossings). No fix has been tried; a current that does not follow the
+   res_high_po resistor down at low resistance, or more headroom in the output stacks, would be the
+   place to start. The case stands on the pending list as sfdr_12_crossing.
