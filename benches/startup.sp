@@ -40,6 +40,9 @@ cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 
 .control
+* ngspice's default relative tolerance in place of the project's 1e-4: the start-up time is read
+* in microseconds against 10 us, and with the steps below it stayed 0 us at ss_cold
+option reltol=1e-3
 * reference resistor of lerhold_bias, nominal
 let rnominal = 3849
 
@@ -58,7 +61,10 @@ foreach rise 1u 100u
   alterparam clock_at = $&clock_at
   reset
   save v(x1.xbias.rtop) v(x1.xbias.rbot)
-  tran 2n $&tstop
+  * the steps of the slow ramp may grow to 20 ns while the supply creeps up with the clock held
+  * low; the clock's edges, 250 ps, still set the step once it runs
+  let tmax = 2e-9 + (t90 gt 1e-6) * 18e-9
+  tran 2n $&tstop 0 $&tmax
   let iref = (v(x1.xbias.rtop) - v(x1.xbias.rbot)) / rnominal
   wrdata startup_{$rise}.txt iref
 end

@@ -38,6 +38,10 @@ cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 
 .control
+* ngspice's default relative tolerance in place of the project's 1e-4: the step is read against a
+* 2 % limit, and at ff_cold the worst samples moved by 0.0016 % (0.0747 to 0.0763 % in the 10-bit
+* range, 0.2493 to 0.2508 % in the 12-bit range) with about half the time points
+option reltol=1e-3
 let tclk = 100n
 let tstop = 46.5 * tclk
 save v(outp) v(outn) v(refp_source) v(refn_source) v(r12) v(vdd)

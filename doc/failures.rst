@@ -389,3 +389,13 @@ Common-mode margin a turn away
    there (ota bench at the crossings). No fix has been tried; a current that does not follow the
    res_high_po resistor down at low resistance, or more headroom in the output stacks, would be the
    place to start. The case stands on the pending list as sfdr_12_crossing.
+
+CI time with the 12-bit range
+   The clean-clone ``.ci/run`` of commit 4d6478d took 36 min 39 s against 30 min, with 16 395 s of
+   ngspice time in the spec check (sine 6293 s, testmode 5125 s, startup 2457 s). The 12-bit rows
+   doubled the whole-circuit runs, and each run became about 1.7 times slower: a testmode run at tt
+   alone has 2090 circuit equations against 1391 at commit 54072ef and takes 78 s against 47 s for
+   the same 22 000 time points (ngspice rusage). Fix: testmode and startup run at ngspice's default
+   tolerance, the slow start-up ramp takes steps of up to 20 ns while the clock is held, and the
+   sine bench takes steps of up to 2 ns; the figures each moved by far less than their limits
+   (Design description, Verification).
