@@ -40,9 +40,6 @@ cadcp outp 0 {cadc}
 cadcn outn 0 {cadc}
 
 .control
-* ngspice's default relative tolerance in place of the project's 1e-4: the start-up time is read
-* in microseconds against 10 us, and with the steps below it stayed 0 us at ss_cold
-option reltol=1e-3
 * reference resistor of lerhold_bias, nominal
 let rnominal = 3849
 
@@ -60,6 +57,10 @@ foreach rise 1u 100u
   alterparam ramp = $rise
   alterparam clock_at = $&clock_at
   reset
+  * ngspice's default relative tolerance in place of the project's 1e-4, set after each reset,
+  * which reads the options of the deck again: the start-up time is read in microseconds
+  * against 10 us
+  option reltol=1e-3
   save v(x1.xbias.rtop) v(x1.xbias.rbot)
   * the steps of the slow ramp may grow to 20 ns while the supply creeps up with the clock held
   * low; the clock's edges, 250 ps, still set the step once it runs

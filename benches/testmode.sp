@@ -39,13 +39,15 @@ cadcn outn 0 {cadc}
 
 .control
 * ngspice's default relative tolerance in place of the project's 1e-4: the step is read against a
-* 2 % limit, and at ff_cold the worst samples moved by 0.0016 % (0.0747 to 0.0763 % in the 10-bit
-* range, 0.2493 to 0.2508 % in the 12-bit range) with about half the time points
+* 2 % limit. With the steps of up to 5 ns below, the worst samples at ff_cold moved by 0.0024 %
+* (0.0747 to 0.0771 % in the 10-bit range, 0.2493 to 0.2514 % in the 12-bit range) with a third of
+* the time points
 option reltol=1e-3
 let tclk = 100n
 let tstop = 46.5 * tclk
 save v(outp) v(outn) v(refp_source) v(refn_source) v(r12) v(vdd)
-tran 1n $&tstop
+* steps of up to 5 ns: every source is constant between its edges, which are breakpoints
+tran 1n $&tstop 0 5n
 let outd = v(outp) - v(outn)
 let refd = v(refp_source) - v(refn_source)
 

@@ -918,12 +918,15 @@ Rows whose names end in _12 and row p1r_test run their bench with r12 = 1 (12-bi
 and rows retime and range_level run it with r12 = 0 and 1.
 
 Every bench runs with the project's relative tolerance of 1e-4 (signoff/lerhold.toml), except
-testmode and startup, which set ngspice's default of 1e-3 in their control section. Their figures
-are read against limits far above what the tolerance moves: at ff_cold the worst test-step samples
-read 0.0763 % against 0.0747 % in the 10-bit range and 0.2508 % against 0.2493 % in the 12-bit
-range, and startup stayed at 0 µs at ss_cold (``signoff sim signoff/lerhold.toml BENCH --corner C``
-on commit 4d6478d with the changed decks, against the clean-clone CI run of 4d6478d), with about
-half the time points. The sine bench takes steps of up to 2 ns in place of 1 ns: SFDR moved by at
+testmode and startup, which set ngspice's default of 1e-3 in their control section (startup after
+each reset, which reads the deck's options again). testmode also takes steps of up to 5 ns, since
+its sources are constant between their edges, and the slow start-up ramp steps of up to 20 ns
+while the clock is held. Their figures are read against limits far above what this moves: at
+ff_cold the worst test-step samples read 0.0771 % against 0.0747 % in the 10-bit range and
+0.2514 % against 0.2493 % in the 12-bit range, and startup stayed at 0 µs at ss_cold and ff_cold
+(``signoff sim signoff/lerhold.toml BENCH --corner C`` with the changed decks on commit acdf933,
+against the clean-clone CI run of 4d6478d), with a third of the time points in testmode and half in
+the start-up runs. The sine bench takes steps of up to 2 ns in place of 1 ns: SFDR moved by at
 most 0.11 dB (89.54 against 89.43 dB at tt, 75.02 against 74.93 dB at ss_hot, 84.64 against 84.55
 and 72.62 against 72.59 dB in the 12-bit range) and the output common mode by at most 0.02 mV, with
 13 % fewer time points. At 1e-3 the sine bench moved by 2.8 dB at 89 dB and the output common mode

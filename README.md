@@ -90,7 +90,8 @@ merges the fingers of each device for simulation, and `make core` signs the core
 `make corners` and `make mc` run the sine bench at every corner and with four fixed-seed mismatch
 samples at tt, `make testmode` runs the tester's sequence at tt, and `make -j2 -k crossings` runs
 each block's shortest bench at the corner crossings from `signoff/crossings/lerhold.toml`, which CI
-does not run.
+does not run, and again in the 12-bit range (runs named `BENCH_12`) for the blocks that the range
+changes.
 
 `make test` needs `signoff`, the project's sign-off command, with ngspice, Magic, netgen and the
 SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
