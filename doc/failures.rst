@@ -391,13 +391,13 @@ Common-mode margin a turn away
    place to start. The case stands on the pending list as sfdr_12_crossing.
 
 CI time with the 12-bit range
-   The clean-clone ``.ci/run`` of commit 4d6478d took 36 min 39 s against 30 min, with 16 395 s of
-   ngspice time in the spec check (sine 6293 s, testmode 5125 s, startup 2457 s). The 12-bit rows
-   doubled the whole-circuit runs, and each run became about 1.7 times slower: a testmode run at tt
-   alone has 2090 circuit equations against 1391 at commit 54072ef and takes 78 s against 47 s for
-   about the same 22 000 time points (ngspice rusage). Fix: testmode and startup run at ngspice's
-   default tolerance, testmode takes steps of up to 5 ns, the slow start-up ramp steps of up to 20
-   ns while the clock is held, and the sine bench steps of up to 2 ns; the figures each moved by far
-   less than their limits (Design description, Verification). The first try set the start-up bench's
-   tolerance before its reset, which reads the deck's options again, so it had no effect there, and
-   CI of commit acdf933 took 30 min 48 s.
+   The clean-clone ``.ci/run`` of commit 4d6478d took 36 min 39 s against 30 min, with the wall
+   times of the spec check's ngspice runs summing to 16 395 s (sine 6293 s, testmode 5125 s, startup
+   2457 s, eight runs at a time). The 12-bit rows doubled the whole-circuit runs, and each run
+   became about 1.7 times slower: a testmode run at tt alone has 2090 circuit equations against 1391
+   at commit 54072ef and takes 78 s against 47 s for about the same 22 000 time points (ngspice
+   rusage). Fix: testmode and startup run at ngspice's default tolerance, testmode takes steps of up
+   to 5 ns, the slow start-up ramp steps of up to 20 ns while the clock is held, and the sine bench
+   steps of up to 2 ns; the figures each moved by far less than their limits (Design description,
+   Verification). The first try set the start-up bench's tolerance before its reset, which reads the
+   deck's options again, so it had no effect there, and CI of commit acdf933 took 30 min 48 s.
