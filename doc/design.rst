@@ -951,9 +951,13 @@ cells/lerhold_clkgen.py, and only the script is edited.
 Run times
 ---------
 
-The whole of ``.ci/run`` on commit 2de31fc, in a clean clone with an empty HOME on this 8-core
-machine, took 38 min 6 s of wall time against an aim of 30 min. signoff/core.toml took about a
-minute (DRC, LVS, extraction, the loop row at four corners and fault F3), and the spec check of
-signoff/lerhold.toml took 1907 s, with faults F1, F2 and F4 another 309 s. The model bench takes
-about 15 s a corner and the ratio bench about 6 s. The longest single bench run on the extracted
-core is a sine run, 8 min 23 s at ss_hot run alone (``signoff sim ... sine --corner ss_hot --samples 0 -j 1``).
+The whole of ``.ci/run`` on commit b39a14f, in a clean clone with an empty HOME on this 8-core
+machine with nothing else running, took 27 min 18 s of wall time against a limit of 30 min.
+signoff/core.toml took about 40 s (DRC, LVS, extraction, the loop row at four corners and fault F3),
+the spec check of signoff/lerhold.toml took 1538 s and its faults F1, F2, F4 and F5 another 50 s.
+The wall times of the spec check's ngspice runs, eight at a time, sum to 12 003 s: sine 6021 s in 16
+runs, testmode 2106 s in 48, startup 1280 s in 4, step 881 s in 8, restart 754 s in 5, stress 570 s
+in 2 and clkgen 337 s in 12, the rest less than a minute. A sine run takes about 6 min with seven
+others beside it. The run before the tolerance and step changes of the testmode, startup and sine
+benches (Verification above), on commit 4d6478d, took 36 min 39 s, and the one on commit acdf933,
+whose start-up bench still reset its tolerance, 30 min 48 s.

@@ -331,12 +331,14 @@ class Run:
 
 
 def row_text(config, row):
+    """a row's own about, or that of a plain row of the same figure in the same range"""
     if row.get("about"):
         return row["about"]
+    r12 = row.get("at", {}).get("r12")
     for other in config.rows:
         if other["figure"] == row["figure"] and other.get("about") and not other.get("stretch") \
-                and "samples" not in other and "corners" not in other:
-            return other["about"]
+                and "samples" not in other and "corners" not in other and other.get("at", {}).get("r12") == r12:
+            return other["about"] + (", stretch target" if row.get("stretch") else "")
     return row["name"]
 
 
