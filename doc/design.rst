@@ -444,13 +444,13 @@ runs with R12 low, in the 10-bit range. Slice B takes the outer rows of the capa
 In the 12-bit range the range switch stays closed, so XPB is part of the island. P1E resets XP and
 XPB together in track and fixes the charge of both banks when it opens, boot B samples while P1R is
 high, and flip B closes with flip A while P2R is high. In hold the two flip switches are parallel
-branches, each in series with its own bank, and the model takes them as one switch,
-R5 = Σn²R/(Σn)² over the units n of each slice. In the 10-bit range boot B, flip B and the range
-switch are open, XPB is parked at VCMI and SPB at VCMO, and slice B adds only the capacitance of
-its off switches and its wiring. On each output that is 200 fF at tt against a budget of 150 fF
-(flip bench output_load_pf, ``signoff sim ... flip --corner tt`` on the extracted core of commit
-9737be1 against that of commit 54072ef, DR35). Flip B is smaller than flip A, whose halves are 84
-and 170 µm wide, and its metal path is estimated under Flip path wiring, below.
+branches, each in series with its own bank, and the model takes them as one switch, R5 = Σn²R/(Σn)²
+over the units n of each slice. In the 10-bit range boot B, flip B and the range switch are open,
+XPB is parked at VCMI and SPB at VCMO, and slice B adds only the capacitance of its off switches and
+its wiring. On each output that is 223 fF at tt against a budget of 150 fF, most of it the plates
+and lines of the 12-bit load (flip bench output_load_pf, Layout below, DR35). Flip B is smaller than
+flip A, whose halves are 84 and 170 µm wide, and its metal path is estimated under Flip path wiring,
+below.
 
 Slice B is switched at the summing node because the other places fail. A switch between SP and
 the input plate of bank B would sit unbootstrapped in the sampling path, bank B left on SP in the

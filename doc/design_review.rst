@@ -367,9 +367,11 @@ of the 12-bit range were then built to it.
      - lesser
      - The off budget is 150 fF, about 0.08 mV more 10-bit settling at ss_hot, and flip B counts
        in the 12-bit load. Flip B is built smaller than flip A, with NMOS and PMOS halves of 48
-       and 100 µm against 84 and 170 µm. Slice B as drawn still adds 200 fF to each output in the
-       10-bit range (flip bench output_load_pf at tt, ``signoff sim`` on the extracted core of
-       commit 9737be1 against that of commit 54072ef), so the budget is missed.
+       and 100 µm against 84 and 170 µm. Slice B as first drawn added 200 fF to each output in
+       the 10-bit range (flip bench output_load_pf at tt, ``signoff sim`` on the extracted core of
+       commit 9737be1 against that of commit 54072ef), and with the 12-bit load of 24 units a
+       half 223 fF (6.155 pF against 5.932 pF), so the budget is missed (pending list,
+       off_load_outputs).
      - settling row in the 10-bit range, flip bench output_load_pf (no row)
    * - DR36
      - The summing node moves by −0.36 V and +0.23 V while the OTA slews, so a regular-Vt range
