@@ -43,7 +43,7 @@ let count = 128
 let tstop = (first + count - 0.5) * tclk
 save v(outp) v(outn) v(x1.vcmo) v(vdd) i(vsupply)
 * steps of up to 2 ns, 105 a period of the input: against steps of at most 1 ns, SFDR moved by at
-* most 0.1 dB and the output common mode by 0.02 mV at tt and ss_hot in both ranges, with 13 % fewer
+* most 0.11 dB and the output common mode by 0.02 mV at tt and ss_hot in both ranges, with 13 % fewer
 * time points
 tran 1n $&tstop 0 2n
 let outd = v(outp) - v(outn)

@@ -5,9 +5,9 @@
 xota VDD VSS XN XP OUTP OUTN VBP VBPC VBNC VCMFB lerhold_ota
 xcmfb VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B lerhold_cmfb
 * the current step of the 12-bit range moves vbn, the sinks' gate bias, by about 56 mV at tt. The
-* refresh capacitors would pass the change on by about half each cycle, leaving the common mode 0.33 V off in the
-* first hold. R12L kicks vcmfb by about that much through the sinks' gate capacitance instead;
-* 0.81 of a unit leaves 16 mV at tt, where a whole unit overshot by 55 mV
+* refresh capacitors would pass the change on by about half each cycle, leaving the common mode
+* 0.33 V off in the first hold. R12L kicks vcmfb by about that much through the sinks' gate
+* capacitance instead; 0.81 of a unit leaves 16 mV at tt, where a whole unit overshot by 55 mV
 xkick VCMFB R12L sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * sampling capacitors, top plate on the summing node

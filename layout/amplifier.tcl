@@ -523,8 +523,10 @@ proc amp::restart {} {
     rect m4 46.35 -34.41 46.65 -8.7
 
     # range kick beside it, top plate on the mirror's VCMFB drop, bottom plate up to the top edge
+    # on a strip at x = strip
+    set strip 41.5
     mim 35.3 -9.0 6.3
-    rect m3 41.2 -2.5 41.8 5.0
+    rect m3 [expr {$strip - 0.3}] -2.5 [expr {$strip + 0.3}] 5.0
     rect m4 40.5 -10.2 45.195 -9.9
     rect m4 40.5 -10.2 41.1 -8.7
 
@@ -591,7 +593,7 @@ proc amp::restart {} {
     riser 50.8 -50.6 -31.54
     via2 50.66 -50.44 50.94 -50.16
     via2 50.66 -31.98 50.94 -31.7
-    return 41.5
+    return $strip
 }
 
 proc amp::draw {x0 ytop} {
