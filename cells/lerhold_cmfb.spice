@@ -28,7 +28,7 @@ xp1tn topn P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 xn1bn botn P1 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1bn botn P1B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output common mode held while the clock is stopped
+* output common mode held while the clock is stopped low (in hold)
 * the switched capacitors give vcmfb no dc path, so a stopped clock or the operating point leaves
 * the outputs at a rail. Two small pairs, one a side so that a differential swing steers no
 * common-mode current, then feed vcmfb about 3 uS. They run only when no track phase has come for
@@ -49,7 +49,8 @@ xauxtn auxbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 
 
 * stopped-clock detector
 * every track phase charges ticks to vdd, and the two long sinks drain it in about a microsecond, so
-* idle rises only when the clock has stopped and stays high at the operating point
+* idle rises only when the clock has stopped low and stays high at the operating point. With the
+* clock stopped high p1b stays low, ticks stays at vdd and the loop stays off, so nothing holds vcmfb
 xticks ticks VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xtickset ticks P1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtickleak ticks VBN tickmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -52,7 +52,8 @@ Blocks
    * - lerhold_cmfb
      - VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P2 P2B
      - switched-capacitor CMFB, Cc = Cr = one MIM unit per side, with a stopped-clock detector
-       and a continuous-time loop that holds the common mode while the clock is stopped
+       and a continuous-time loop that holds the common mode while the clock is stopped low (in
+       hold); with the clock stopped high nothing holds it
    * - lerhold_bias
      - VDD VSS VBP VBPC VBNC VBN VCMO VCMI R12L R12LB
      - constant-gm reference of 20 µA with start-up, cascode bias, VCMO and VCMI dividers, and
@@ -119,8 +120,11 @@ park at the rails has no margin for the few tens of millivolts by which clock ed
 switch therefore runs its parked levels and its own clocks between two inner rails, HEAD and FOOT,
 that a res_high_po divider (28 kΩ, 324 kΩ, 28 kΩ, about 5 µA) places 0.14 V inside VDD and VSS at
 1.98 V. HEAD recharges the bootstrap capacitor and is held by three MIM units and a PMOS clamp, FOOT
-by two units and a low-Vt clamp. Only the large gate-discharge currents go to VSS. The worst device
-voltage at ff_cold is then 1.963 V (stress bench).
+by two units and a low-Vt clamp. Only the large gate-discharge currents go to VSS. While the whole
+circuit clocks from a settled operating point the worst device voltage is 1.969 V, at ff_cold at
+−40 °C (stress row, extracted core, clean-clone CI of commit b39a14f). Power-up is not covered: a
+1 µs supply ramp with CLK running takes the main device above 1.98 V at ff_cold in the first track
+phases after the ramp, a case that fails (Restart of the common-mode loop, below).
 
 The OTA is sized for its unity-gain frequency, its output swing at ss_hot and its noise factor
 NF = γ(1 + gm_sink/gm_in + gm_top/gm_in). Each input device (pfet_01v8_lvt, 240/0.5 µm) carries
@@ -360,7 +364,8 @@ drift to a rail, and once the clock starts the refresh capacitors take many cycl
 common mode back. At ff, 1.98 V and 125 °C each track edge meanwhile kicked SP above VDD, which
 failed the stress row, and the first holds after a clock start were invalid (DR29).
 
-A small continuous-time loop therefore holds the output common mode while the clock is stopped.
+A small continuous-time loop therefore holds the output common mode while the clock is stopped
+low (in hold).
 On each side an NMOS pair (nfet_01v8_lvt, 2/2 µm) compares one output with VCMO, and a PMOS mirror
 returns the current of the output devices to VCMFB, where the VCMO devices sink theirs, about
 3 µS in all. With one pair a side a differential swing steers no common-mode current. Each tail
@@ -381,11 +386,23 @@ the first valid hold after a clock start to the third or fourth (failure list, O
 after a clock stop). In the benches that hold the phases static in hold (noise, loop, ratio and
 flip) P1B is high, so the loop is on in their hold runs.
 
+With CLK stopped high (track) P1B stays low, so the PMOS keeps ticks at VDD, idle never rises and
+the loop stays off. Nothing then holds VCMFB, which has no DC path, and after a long stop high the
+first holds after the clock starts again can be invalid. No bench stops the clock high.
+
 lerhold.stress judges the device voltages from the first edge of the switch's clock, not from
 1 µs on, so the kicks of a restart count, and the stress row runs on the ff_cold corner at −40 °C
-and at 125 °C. The restart bench (Verification, below) stops the whole circuit in hold for 2 µs
-and counts the holds until the output is valid once the clock starts. Rows clock_start at every
-corner and clock_start_hot on the ff corner at 125 °C allow at most five.
+and at 125 °C. The stress bench clocks from an operating point at which the loop has already set
+the output common mode, so it does not see the state that a power-up leaves. After a 1 µs supply
+ramp with CLK running the output common mode starts near VDD, and since the loop is off while the
+clock runs, only the switched-capacitor CMFB brings it down, over several cycles. The input
+plates, flipped onto the outputs in hold, start the first track phases at that level and are
+kicked above VDD before the input switches close, so at ff_cold the main device of those switches
+exceeds 1.98 V. The stress row does not cover that case, and it fails.
+
+The restart bench (Verification, below) stops the whole circuit in hold for 2 µs and counts the
+holds until the output is valid once the clock starts. Rows clock_start at every corner and
+clock_start_hot on the ff corner at 125 °C allow at most five, for a stop in hold only.
 
 Clock generator
 ---------------

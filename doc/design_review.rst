@@ -312,6 +312,12 @@ DR26 to DR28, above, are the project's own findings.
      - lesser
      - The row runs at every corner.
      - output_cm row (sine bench's cm_err_mv) at every corner
+   * - DR38
+     - After a 1 µs supply ramp with CLK running, the first track phases take the input switch
+       above 1.98 V at ff_cold; with CLK stopped high nothing holds VCMFB.
+     - lesser
+     - Documents narrowed to what the benches run.
+     - no row
 
 12-bit range plan
 -----------------

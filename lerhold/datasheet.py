@@ -599,8 +599,10 @@ def render(run, results, model, figures, label, command, core, area, picture):
     lines += list_table(["parameter", "min", "typ", "max", "unit"], rows, widths=[52, 12, 12, 12, 12])
     lines += paragraph(
         f"VDD must not exceed {number(highest)} V, which is also the voltage limit of the 1.8 V devices.",
-        "The input switches run between inner rails for that reason. The characterisation covers",
-        "these corners:")
+        "The input switches run between inner rails for that reason, and while the circuit clocks from",
+        "a settled operating point their devices stay within that limit (row stress). Power-up is not",
+        "covered: a 1 µs supply ramp with CLK running takes the main device of the input switches above",
+        "it at ff_cold (Power-up, below). The characterisation covers these corners:")
     lines += list_table(["corner", "process", "VDD (V)", "temperature (°C)", "resistors and capacitors"], corners)
 
     lines += heading("References")
@@ -633,8 +635,11 @@ def render(run, results, model, figures, label, command, core, area, picture):
         "capacitance of off switches. The restart bench changes R12 in mid-phase and counts the holds",
         "until the output is valid again (row range_change).")
     lines += paragraph(
-        "The CMFB holds the outputs at VCMO also while the clock is stopped, so the output is valid",
-        "within a few holds after the clock starts again (row clock_start).")
+        "The CMFB holds the outputs at VCMO also while the clock is stopped low (in hold), so after such",
+        "a stop the output is valid within a few holds of the clock starting again (row clock_start).",
+        "With the clock stopped high (in track) nothing holds VCMFB, which has no DC path, so after a",
+        "long stop high the first holds after the clock starts again can be invalid. No row covers that",
+        "case.")
 
     lines += heading("Test mode")
     lines += paragraph(
@@ -662,6 +667,13 @@ def render(run, results, model, figures, label, command, core, area, picture):
         "alongside. The reference current must then reach half of its running value, and stay there,",
         "within the time of row startup.")
     lines += figure_block(by_name["datasheet_startup"], label)
+    lines += paragraph(
+        "The stress row is measured while the circuit clocks from a settled operating point, where the",
+        "CMFB has already set the output common mode, and does not cover power-up. After a 1 µs supply",
+        "ramp with CLK running the output common mode starts near VDD, and the switched-capacitor CMFB",
+        "brings it down over several cycles. In the first track phases after the ramp the input plates,",
+        "flipped onto the outputs in hold, are kicked above VDD before the input switches close, and at",
+        "ff_cold the main device of those switches then exceeds the device voltage limit. That case fails.")
 
     lines += heading("Characteristics")
     lines += paragraph(

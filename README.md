@@ -66,11 +66,11 @@ Rows of one range or of a range change:
 |---|---|---|---|---|---|
 | bias start-up after 1 µs and 100 µs ramps | ≤ 10 µs | 0 µs | 0 µs | every corner | extracted core |
 | phase margin, differential loop, core alone (core.toml) | ≥ 55° | 86.4° | 84.9° | ss_cold | extracted core |
-| holds to a valid output after a clock start (project row) | ≤ 5 | 1 | 5 | ss_cold | extracted core |
-| the same at 125 °C on the fast process (project row) | ≤ 5 | | 5 | ff_cold at 125 °C | extracted core |
+| holds to a valid output after a clock start from a stop in hold (project row) | ≤ 5 | 1 | 5 | ss_cold | extracted core |
+| the same at 125 °C on the fast process, stop in hold (project row) | ≤ 5 | | 5 | ff_cold at 125 °C | extracted core |
 | holds to a valid output after a change of R12 (project row) | ≤ 5 | 3 | **13 (missed)** | ss_cold, after the rise | extracted core |
 | output common mode against VCMO, 10-bit range (project row) | ≤ 20 mV | 11.50 mV | 17.37 mV | ss_cold | extracted core |
-| largest device voltage in the input switch, −40 and 125 °C (project row) | ≤ 1.98 V | | 1.969 V | ff_cold at −40 °C | extracted core |
+| largest device voltage in the input switch, clocking from a settled operating point, −40 and 125 °C (project row; power-up not covered) | ≤ 1.98 V | | 1.969 V | ff_cold at −40 °C | extracted core |
 | phase widths against P1 and P2 while TE, TSEL and R12 change (project row) | ≤ 200 ps | 48.8 ps | 117.0 ps | ss_cold | extracted core as load |
 | R12L and R12LB settled after the first track edge of a new range (project row) | ≤ 5 ns | 2.72 ns | 3.98 ns | ss_cold | extracted core as load |
 | test charge still to move 5 ns after P2T (project row) | ≤ 1 % | 0.0002 % | 0.086 % | ss_cold | schematic |
@@ -88,6 +88,12 @@ crossings with low resistors, and two more 12-bit cases missed at ff_hot_lowv. `
 lists each open item with its figure: these, the wiring of XP, XN, OUTP and OUTN against their
 layout budgets, the load that slice B adds to the outputs in the 10-bit range, and two block
 budgets (OTA gain at full swing, bias supply current).
+
+Two cases are outside every row. The stress row clocks from a settled operating point: after a 1 µs
+supply ramp with CLK running, the first track phases take the main device of the input switches
+above 1.98 V at ff_cold, and that case fails. The clock-start rows stop the clock in hold: with CLK
+stopped high nothing holds the output common mode, and after a long stop high the first holds can
+be invalid. The datasheet (Power-up, Range select) describes both.
 
 ![drawn core](doc/core.png)
 
